@@ -1,0 +1,89 @@
+HAARFA DC sweep of the source common mode, offset, CMRR and gain flatness
+.include ../spice/haarfa.spice
+.param vdd=1.2 cm=0
+
+* supply, bias and power-down
+VDD vdd 0 {vdd}
+VPD pd 0 0
+IBIAS 0 ibias 10u
+
+* source, 1 kOhm per side; VX sweeps the common mode as a fraction of VDD
+VX x 0 {cm}
+ECM scm 0 x 0 {vdd}
+VDP sp scm 0
+EDN sn scm sp scm -1
+RSP sp inp 1k
+RSN sn inn 1k
+
+XDUT vdd 0 inp inn outp outn ibias pd haarfa
+
+* ADC load
+COP outp 0 2p
+CON outn 0 2p
+
+.control
+save v(outp) v(outn) v(sp) v(sn) v(scm) v(vdd)
++ @n.xdut.xin.xmsp.nsg13_lv_nmos[ids] @n.xdut.xin.xmsn.nsg13_lv_nmos[ids]
++ @n.xdut.xin.xmsp.nsg13_lv_nmos[vds] @n.xdut.xin.xmsn.nsg13_lv_nmos[vds]
++ @n.xdut.xin.xmsp.nsg13_lv_nmos[vdss] @n.xdut.xin.xmsn.nsg13_lv_nmos[vdss]
++ @n.xdut.xin.xptp.nsg13_lv_pmos[vds] @n.xdut.xin.xptn.nsg13_lv_pmos[vds]
++ @n.xdut.xin.xptp.nsg13_lv_pmos[vdss] @n.xdut.xin.xptn.nsg13_lv_pmos[vdss]
+
+* common mode 0 to VDD in 48 steps (25 mV at 1.2 V), at Vid 0, +0.2 V and -0.2 V
+alter vdp dc=0
+dc vx 0 1 0.0208333333
+let od = v(outp) - v(outn)
+alter vdp dc=0.1
+dc vx 0 1 0.0208333333
+let od = v(outp) - v(outn)
+let id = v(sp) - v(sn)
+alter vdp dc=-0.1
+dc vx 0 1 0.0208333333
+let od = v(outp) - v(outn)
+let id = v(sp) - v(sn)
+
+* offset and gain at each common mode
+let g = (dc2.od - dc3.od) / (dc2.id - dc3.id)
+let vos = dc1.od / g
+let last = length(vos) - 1
+let vos_cm0_mv = 1000 * vos[0]
+let vos_mid_mv = 1000 * vos[last / 2]
+let vos_vdd_mv = 1000 * vos[last]
+print vos_cm0_mv vos_mid_mv vos_vdd_mv
+let cmrr_db = 20 * log10(v(vdd)[0] / (maximum(vos) - minimum(vos)))
+let gain_var_pct = 100 * (maximum(g) - minimum(g)) / mean(g)
+print cmrr_db gain_var_pct
+
+* sink current and headroom of the sinks and top sources at the common-mode ends
+let isp = @n.xdut.xin.xmsp.nsg13_lv_nmos[ids]
+let isn = @n.xdut.xin.xmsn.nsg13_lv_nmos[ids]
+let hsp = @n.xdut.xin.xmsp.nsg13_lv_nmos[vds] - @n.xdut.xin.xmsp.nsg13_lv_nmos[vdss]
+let hsn = @n.xdut.xin.xmsn.nsg13_lv_nmos[vds] - @n.xdut.xin.xmsn.nsg13_lv_nmos[vdss]
+let htp = @n.xdut.xin.xptp.nsg13_lv_pmos[vds] - @n.xdut.xin.xptp.nsg13_lv_pmos[vdss]
+let htn = @n.xdut.xin.xptn.nsg13_lv_pmos[vds] - @n.xdut.xin.xptn.nsg13_lv_pmos[vdss]
+setplot dc2
+let isp = @n.xdut.xin.xmsp.nsg13_lv_nmos[ids]
+let isn = @n.xdut.xin.xmsn.nsg13_lv_nmos[ids]
+let hsp = @n.xdut.xin.xmsp.nsg13_lv_nmos[vds] - @n.xdut.xin.xmsp.nsg13_lv_nmos[vdss]
+let hsn = @n.xdut.xin.xmsn.nsg13_lv_nmos[vds] - @n.xdut.xin.xmsn.nsg13_lv_nmos[vdss]
+let htp = @n.xdut.xin.xptp.nsg13_lv_pmos[vds] - @n.xdut.xin.xptp.nsg13_lv_pmos[vdss]
+let htn = @n.xdut.xin.xptn.nsg13_lv_pmos[vds] - @n.xdut.xin.xptn.nsg13_lv_pmos[vdss]
+setplot dc1
+let isp = @n.xdut.xin.xmsp.nsg13_lv_nmos[ids]
+let isn = @n.xdut.xin.xmsn.nsg13_lv_nmos[ids]
+let hsp = @n.xdut.xin.xmsp.nsg13_lv_nmos[vds] - @n.xdut.xin.xmsp.nsg13_lv_nmos[vdss]
+let hsn = @n.xdut.xin.xmsn.nsg13_lv_nmos[vds] - @n.xdut.xin.xmsn.nsg13_lv_nmos[vdss]
+let htp = @n.xdut.xin.xptp.nsg13_lv_pmos[vds] - @n.xdut.xin.xptp.nsg13_lv_pmos[vdss]
+let htn = @n.xdut.xin.xptn.nsg13_lv_pmos[vds] - @n.xdut.xin.xptn.nsg13_lv_pmos[vdss]
+setplot dc3
+let e = length(v(outp)) - 1
+let isink_cm0_ua = 1e6 * min(min(min(min(min(dc1.isp[0], dc1.isn[0]), dc2.isp[0]), dc2.isn[0]), dc3.isp[0]), dc3.isn[0])
+let isink_vdd_ua = 1e6 * min(min(min(min(min(dc1.isp[e], dc1.isn[e]), dc2.isp[e]), dc2.isn[e]), dc3.isp[e]), dc3.isn[e])
+let sink_headroom_cm0_mv = 1000 * min(min(min(min(min(dc1.hsp[0], dc1.hsn[0]), dc2.hsp[0]), dc2.hsn[0]), dc3.hsp[0]), dc3.hsn[0])
+let sink_headroom_vdd_mv = 1000 * min(min(min(min(min(dc1.hsp[e], dc1.hsn[e]), dc2.hsp[e]), dc2.hsn[e]), dc3.hsp[e]), dc3.hsn[e])
+let top_headroom_cm0_mv = 1000 * min(min(min(min(min(dc1.htp[0], dc1.htn[0]), dc2.htp[0]), dc2.htn[0]), dc3.htp[0]), dc3.htn[0])
+let top_headroom_vdd_mv = 1000 * min(min(min(min(min(dc1.htp[e], dc1.htn[e]), dc2.htp[e]), dc2.htn[e]), dc3.htp[e]), dc3.htn[e])
+print isink_cm0_ua isink_vdd_ua
+print sink_headroom_cm0_mv sink_headroom_vdd_mv top_headroom_cm0_mv top_headroom_vdd_mv
+.endc
+.end

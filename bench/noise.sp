@@ -1,0 +1,30 @@
+HAARFA input noise at 100 kHz, referred to the source, 1 kOhm sources included
+.include ../spice/haarfa.spice
+.param vdd=1.2 cm=1
+
+* supply, bias and power-down
+VDD vdd 0 {vdd}
+VPD pd 0 0
+IBIAS 0 ibias 10u
+
+* source, 1 kOhm per side; VDP carries the whole differential signal, so noise is referred to Vid
+VCM scm 0 {cm*vdd}
+VDP sp scm dc 0 ac 1
+VDN sn scm 0
+RSP sp inp 1k
+RSN sn inn 1k
+
+XDUT vdd 0 inp inn outp outn ibias pd haarfa
+
+* ADC load
+COP outp 0 2p
+CON outn 0 2p
+
+.control
+noise v(outp, outn) VDP lin 1 100k 100k 1
+setplot noise1
+let vn_nv = 1e9 * inoise_spectrum
+print vn_nv
+print all > noise.txt
+.endc
+.end

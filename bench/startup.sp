@@ -1,0 +1,61 @@
+HAARFA start-up from power-down
+.include ../spice/haarfa.spice
+.param vdd=1.2 cm=0.5
+
+* supply, bias, power-down released at 5 us
+VDD vdd 0 {vdd}
+VPD pd 0 PWL(0 {vdd} 5u {vdd} 5.002u 0)
+IBIAS 0 ibias 10u
+
+* source, 1 kOhm per side, Vid 0
+VCM scm 0 {cm*vdd}
+VSP scm sp 0
+VSN scm sn 0
+RSP sp inp 1k
+RSN sn inn 1k
+
+XDUT vdd 0 inp inn outp outn ibias pd haarfa
+
+* ADC load
+COP outp 0 2p
+CON outn 0 2p
+
+.control
+save v(outp) v(outn) v(xdut.gp) v(xdut.gn) v(xdut.xin.vref) i(vdd) i(vsp) i(vsn) v(vdd)
++ @n.xdut.xin.xmsp.nsg13_lv_nmos[ids] @n.xdut.xin.xmsn.nsg13_lv_nmos[ids] @n.xdut.xin.xtail.nsg13_lv_pmos[ids]
+tran 1n 25u 0 10n
+
+* power-down currents, last microsecond before release
+meas tran idd_pd avg i(vdd) from=4u to=5u
+meas tran iinp_pd avg i(vsp) from=4u to=5u
+meas tran iinn_pd avg i(vsn) from=4u to=5u
+let idd_pd_ua = 1e6 * abs(idd_pd)
+let iinp_pd_ua = 1e6 * abs(iinp_pd)
+let iinn_pd_ua = 1e6 * abs(iinn_pd)
+let iin_pd_ua = max(iinp_pd_ua, iinn_pd_ua)
+print idd_pd_ua iinp_pd_ua iinn_pd_ua iin_pd_ua
+
+* working point 20 us after release
+let ocm = (v(outp) + v(outn)) / 2
+let vod = v(outp) - v(outn)
+let gcm = (v(xdut.gp) + v(xdut.gn)) / 2 - v(xdut.xin.vref)
+let isp = @n.xdut.xin.xmsp.nsg13_lv_nmos[ids]
+let isn = @n.xdut.xin.xmsn.nsg13_lv_nmos[ids]
+let itail = @n.xdut.xin.xtail.nsg13_lv_pmos[ids]
+meas tran ocm_end avg ocm from=24.9u to=25u
+meas tran vod_end avg vod from=24.9u to=25u
+meas tran gcm_end avg gcm from=24.9u to=25u
+meas tran isp_end avg isp from=24.9u to=25u
+meas tran isn_end avg isn from=24.9u to=25u
+meas tran itail_end avg itail from=24.9u to=25u
+meas tran vdd_end avg v(vdd) from=24.9u to=25u
+let ocm_err_mv = 1000 * (ocm_end - vdd_end / 2)
+let vod_mv = 1000 * vod_end
+let gate_cm_err_mv = 1000 * gcm_end
+let isink_min_ua = 1e6 * min(isp_end, isn_end)
+let tail_ua = 1e6 * abs(itail_end)
+print ocm_err_mv vod_mv gate_cm_err_mv isink_min_ua tail_ua
+let working = (abs(ocm_err_mv) lt 20) and (abs(vod_mv) lt 10) and (abs(gate_cm_err_mv) lt 15) and (isink_min_ua ge 10) and (abs(tail_ua - 60) lt 6) and (idd_pd_ua le 1) and (iinp_pd_ua le 1) and (iinn_pd_ua le 1)
+print working
+.endc
+.end

@@ -1,0 +1,46 @@
+HAARFA step response, gain and 0.1% settling
+.include ../spice/haarfa.spice
+.param vdd=1.2 cm=0.5
+
+* supply, bias and power-down
+VDD vdd 0 {vdd}
+VPD pd 0 0
+IBIAS 0 ibias 10u
+
+* source, 1 kOhm per side, 2 ns edges, Vid -0.2 V to +0.2 V and back
+VCM scm 0 {cm*vdd}
+VDP sp scm PWL(0 -0.1 2u -0.1 2.002u 0.1 4u 0.1 4.002u -0.1 6u -0.1)
+EDN sn scm sp scm -1
+RSP sp inp 1k
+RSN sn inn 1k
+
+XDUT vdd 0 inp inn outp outn ibias pd haarfa
+
+* ADC load
+COP outp 0 2p
+CON outn 0 2p
+
+.control
+save v(outp) v(outn) v(sp) v(sn)
+tran 0.2n 6u 0 1n
+
+* settled plateaus
+let vod = v(outp) - v(outn)
+let vid = v(sp) - v(sn)
+meas tran od_high avg vod from=3.8u to=4u
+meas tran od_low avg vod from=5.8u to=6u
+meas tran id_high avg vid from=3.8u to=4u
+meas tran id_low avg vid from=5.8u to=6u
+let gain = (od_high - od_low) / (id_high - id_low)
+print gain
+
+* 0.1% of the 0.8 V step, from the input edge's 50% point
+let band = 0.8m
+let err_rise = abs(vod - od_high)
+let err_fall = abs(vod - od_low)
+meas tran t_rise when err_rise=band cross=last from=2.001u to=4u
+meas tran t_fall when err_fall=band cross=last from=4.001u to=6u
+let settle_ns = 1e9 * max(t_rise - 2.001u, t_fall - 4.001u)
+print settle_ns
+.endc
+.end
