@@ -9,9 +9,10 @@ BENCHES := step dc loops startup noise supply
 all: typical
 
 # every bench once at tt, without the mismatch samples
+# the exit status is the simulation's, so a missed row still fails after the table is printed
 typical:
-	$(SIGNOFF) sim signoff/haarfa.toml $(BENCHES) --corner tt --samples 0
-	@cat build/signoff/haarfa.sim.$(subst $(eval) ,+,$(BENCHES))/spec/table.md
+	@$(SIGNOFF) sim signoff/haarfa.toml $(BENCHES) --corner tt --samples 0; status=$$?; \
+	cat build/signoff/haarfa.sim.$(subst $(eval) ,+,$(BENCHES))/spec/table.md; exit $$status
 
 unit:
 	$(PYTHON) -m unittest discover -s tests -p 'test_*.py' -v

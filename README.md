@@ -65,6 +65,9 @@ and `signoff` on the PATH:
 | `make` | Runs every bench once at the typical corner and prints the table of figures |
 | `make test` | Runs the project's own tests, then `signoff run` on every configuration in signoff/, then prints signoff/pending |
 
+`make` exits non-zero while a row misses at typical, which today is the noise row, after printing the
+table. `make test` passes while every failing item is listed in signoff/pending.
+
 `signoff` is a tool that this project needs: it is the sign-off, it runs the benches at every corner and
 with the mismatch samples, and it holds each figure to the specification. Only a last line of
 `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that every failing item is in signoff/pending.
