@@ -37,14 +37,14 @@ cover it. A case with no covering run yet is listed in ``signoff/pending``.
        VREF between about 0.36 and 0.43 V.
      - serious
      - VREF is half a divider of VDD and half IBIAS times rppd, so the low supply of slow_cold meets its
-       high rppd and the high supply of fast_hot its low rppd. It reads 0.386 V at tt.
+       high rppd and the high supply of fast_hot its low rppd. It read 0.386 V at tt in a schematic .op of the top cell.
      - loops and startup at fast_hot cm 0 and slow_cold cm 1. dc prints isink_cm0_ua and
        sink_headroom_vdd_mv. The crossings of supply against rppd are not run yet (pending).
    * - R4
      - The noise budget had no flicker at 100 kHz, and the top sources cannot be degenerated.
      - serious
      - Flicker is counted by the kit's models in .noise. Sinks are 4032 um2, top sources 3024 um2 and
-       folding sinks 560 um2. The row is still missed (84 nV/rtHz at tt).
+       folding sinks 560 um2. The row is still missed (82.8 nV/rtHz at tt, schematic, last make test).
      - noise at tt cm 1, which prints each device's share.
    * - R5
      - A current at the pair gate reaches the source through 1.5 Rsh + Rin + Rs, about 7 kOhm, so small
@@ -82,5 +82,5 @@ cover it. A case with no covering run yet is listed in ``signoff/pending``.
      - serious for power-down
      - As R6: CTL at VSS in power-down, start from zero shift. working also requires at most 1 uA of
        supply and pin current in power-down.
-     - startup, rows powerdown_supply and powerdown_inputs (supply still 4.4 to 5.8 uA at fast_hot,
+     - startup, rows powerdown_supply and powerdown_inputs (supply still 1.7 to 3.1 uA at fast_hot,
        pending).

@@ -20,7 +20,7 @@ Duque-Carrillo et al., "1-V Rail-to-Rail Operational Amplifiers in Standard CMOS
 
 ## Results
 
-Every figure below comes from the schematic (no layout is extracted yet), from the `make test` run of
+Every figure below comes from the schematic (no layout is extracted yet), from the last `make test` run of
 2026-12-24 with signoff 1.6c at the corners tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, rppd and MIM
 high) and fast_hot (ff, 1.32 V, 105 C, rppd and MIM low), cm being the source common mode as a fraction
 of VDD. The offset and CMRR rows are 30 fixed-seed mismatch samples at tt. The verdict of that run was
@@ -31,25 +31,25 @@ model rows that are not built yet are listed, with their reasons, in signoff/pen
 |---|---|---|---|---|---|---|---|
 | Closed-loop differential gain at typical, 1 kOhm sources included | at least 1.99, at most 2.01 | 1.9933 | V/V | tt cm=0 | 1.9933 | 1.994 | met on the schematic |
 | Closed-loop differential gain at every corner, 1 kOhm sources included | at least 1.9, at most 2.1 | 1.9162 | V/V | fast_hot cm=0 | 1.9162 | 2.0629 | met on the schematic |
-| 0.1% settling of a 0.8 Vppd output step | at most 250 | 212.47 | ns | slow_cold cm=0.5 | 170.89 | 212.47 | met on the schematic |
-| Input offset sigma, source common mode 0 V | at most 2 | 1.7759 | mV | tt, sigma of 30 samples | 1.7759 | 1.7759 | met on the schematic |
-| Input offset sigma, source common mode VDD/2 | at most 2 | 1.7321 | mV | tt, sigma of 30 samples | 1.7321 | 1.7321 | met on the schematic |
-| Input offset sigma, source common mode VDD | at most 3.5 | 2.0094 | mV | tt, sigma of 30 samples | 2.0094 | 2.0094 | met on the schematic |
-| Input offset sigma at VDD/2, stretch | at most 1 | 1.7321 | mV | tt, sigma of 30 samples | 1.7321 | 1.7321 | missed on the schematic (stretch) |
-| DC CMRR, source common mode 0 V to VDD, each of 30 samples | at least 48 | 51.415 | dB | tt sample 20 | 51.415 | 82.79 | met on the schematic |
-| Closed-loop gain change, peak to peak, source common mode 0 V to VDD | at most 0.3 | 0.18249 | % | fast_hot | 0.014719 | 0.18249 | met on the schematic |
-| Phase margin of the differential loop | at least 50 | 58.891 | deg | slow_cold cm=0 | 58.891 | 68.481 | met on the schematic |
-| Phase margin of the input common-mode adapter loop, 1 kOhm sources | at least 50 | 64.547 | deg | slow_cold cm=0.5 | 64.547 | 85.188 | met on the schematic |
-| Phase margin of the output common-mode loop | at least 50 | 50.696 | deg | fast_hot cm=0 | 50.696 | 55.056 | met on the schematic |
+| 0.1% settling of a 0.8 Vppd output step | at most 250 | 212.47 | ns | slow_cold cm=0.5 | 170.22 | 212.47 | met on the schematic |
+| Input offset sigma, source common mode 0 V | at most 2 | 1.3086 | mV | tt, sigma of 30 samples | 1.3086 | 1.3086 | met on the schematic |
+| Input offset sigma, source common mode VDD/2 | at most 2 | 1.4079 | mV | tt, sigma of 30 samples | 1.4079 | 1.4079 | met on the schematic |
+| Input offset sigma, source common mode VDD | at most 3.5 | 1.7645 | mV | tt, sigma of 30 samples | 1.7645 | 1.7645 | met on the schematic |
+| Input offset sigma at VDD/2, stretch | at most 1 | 1.4079 | mV | tt, sigma of 30 samples | 1.4079 | 1.4079 | missed on the schematic (stretch) |
+| DC CMRR, source common mode 0 V to VDD, each of 30 samples | at least 48 | 53.031 | dB | tt sample 28 | 53.031 | 83.322 | met on the schematic |
+| Closed-loop gain change, peak to peak, source common mode 0 V to VDD | at most 0.3 | 0.18298 | % | fast_hot | 0.014774 | 0.18298 | met on the schematic |
+| Phase margin of the differential loop | at least 50 | 58.891 | deg | slow_cold cm=0 | 58.891 | 68.099 | met on the schematic |
+| Phase margin of the input common-mode adapter loop, 1 kOhm sources | at least 50 | 64.48 | deg | slow_cold cm=0.5 | 64.48 | 85.167 | met on the schematic |
+| Phase margin of the output common-mode loop | at least 50 | 50.694 | deg | fast_hot cm=0 | 50.694 | 55.05 | met on the schematic |
 | Working point reached after power-down is released, no stuck state | at least 1 | 0 |  | fast_hot cm=0 | 0 | 1 | missed on the schematic |
-| Input noise at 100 kHz, source common mode VDD, 1 kOhm sources included | at most 60 | 83.165 | nV/rtHz | tt cm=1 | 83.165 | 83.165 | missed on the schematic |
-| Supply current at 1.2 V, 27 C, source common mode VDD | at most 2 | 1.454 | mA | tt cm=1 | 1.454 | 1.454 | met on the schematic |
+| Input noise at 100 kHz, source common mode VDD, 1 kOhm sources included | at most 60 | 82.829 | nV/rtHz | tt cm=1 | 82.829 | 82.829 | missed on the schematic |
+| Supply current at 1.2 V, 27 C, source common mode VDD | at most 2 | 1.4483 | mA | tt cm=1 | 1.4483 | 1.4483 | met on the schematic |
 | Model against transistors, 0.1% settling time | at most 15 |  | % |  |  |  | not measured |
 | THD, 1.6 Vppd at 10 kHz, source common mode swept rail to rail, model | at most -70 |  | dBc |  |  |  | not measured (stretch) |
-| Supply current with PD high | at most 1 | 5.7716 | uA | fast_hot cm=0 | 0.001345 | 5.7716 | missed on the schematic |
-| Current into either input pin with PD high | at most 1 | 0.88144 | uA | fast_hot cm=1 | 0.00012266 | 0.88144 | met on the schematic |
+| Supply current with PD high | at most 1 | 3.0665 | uA | fast_hot cm=0 | 0.00055271 | 3.0665 | missed on the schematic |
+| Current into either input pin with PD high | at most 1 | 0.88226 | uA | fast_hot cm=1 | 0.00012269 | 0.88226 | met on the schematic |
 | Start-up from power-down at tt and slow_cold | at least 1 | 1 |  | tt cm=0 | 1 | 1 | met on the schematic |
-| Supply current with PD high at tt and slow_cold | at most 1 | 0.15733 | uA | tt cm=0 | 0.001345 | 0.15733 | met on the schematic |
+| Supply current with PD high at tt and slow_cold | at most 1 | 0.049039 | uA | tt cm=0 | 0.00055271 | 0.049039 | met on the schematic |
 
 The noise bench prints each device's share. At tt and cm 1 the sink degeneration resistors (31 nV/rtHz
 each), the top sources (28 each) and the folding PMOS loads (23 each) lead. The last three rows are the

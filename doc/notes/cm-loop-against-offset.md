@@ -12,4 +12,6 @@ The CM part of the folding sinks sits in both the output CM loop and the offset.
 
 Cause: larger gates slow the CMC node, and a lower CM gain moves the crossover down to about 3 MHz, where the CM loop already has 134 degrees of lag, so both cost margin. Longer folding devices than their reference diodes shift the currents by 15 to 18% and more at slow_cold, which the CMFB can only absorb with a CM error of the current over its 0.2 mS, 31 mV at slow_cold.
 
+Each offset figure comes from one 30-sample draw, and a change of the netlist redraws the samples: after the replica switch of the next change, the last make test read 1.41 mV at VDD/2 with the kept sizes.
+
 Fix: the CM sinks are 14/1.4 um at 20 uA and the fixed folding devices keep the L of their reference diodes. The CMFB's low gain for a systematic current error remains, so any later change to the folding currents must be checked with the startup bench at slow_cold.
