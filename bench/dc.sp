@@ -22,12 +22,31 @@ COP outp 0 2p
 CON outn 0 2p
 
 .control
-save v(outp) v(outn) v(sp) v(sn) v(scm) v(vdd)
-+ @n.xdut.xin.xmsp.nsg13_lv_nmos[ids] @n.xdut.xin.xmsn.nsg13_lv_nmos[ids]
-+ @n.xdut.xin.xmsp.nsg13_lv_nmos[vds] @n.xdut.xin.xmsn.nsg13_lv_nmos[vds]
-+ @n.xdut.xin.xmsp.nsg13_lv_nmos[vdss] @n.xdut.xin.xmsn.nsg13_lv_nmos[vdss]
-+ @n.xdut.xin.xptp.nsg13_lv_pmos[vds] @n.xdut.xin.xptn.nsg13_lv_pmos[vds]
-+ @n.xdut.xin.xptp.nsg13_lv_pmos[vdss] @n.xdut.xin.xptn.nsg13_lv_pmos[vdss]
+save v(outp) v(outn) v(sp) v(sn) v(scm) v(vdd) i(vdp)
++ @n.xdut.xin.xmspa.nsg13_lv_nmos[ids]
++ @n.xdut.xin.xmspa.nsg13_lv_nmos[vds]
++ @n.xdut.xin.xmspa.nsg13_lv_nmos[vdss]
++ @n.xdut.xin.xmspb.nsg13_lv_nmos[ids]
++ @n.xdut.xin.xmspb.nsg13_lv_nmos[vds]
++ @n.xdut.xin.xmspb.nsg13_lv_nmos[vdss]
++ @n.xdut.xin.xmspc.nsg13_lv_nmos[ids]
++ @n.xdut.xin.xmspc.nsg13_lv_nmos[vds]
++ @n.xdut.xin.xmspc.nsg13_lv_nmos[vdss]
++ @n.xdut.xin.xmspd.nsg13_lv_nmos[ids]
++ @n.xdut.xin.xmspd.nsg13_lv_nmos[vds]
++ @n.xdut.xin.xmspd.nsg13_lv_nmos[vdss]
++ @n.xdut.xin.xmsna.nsg13_lv_nmos[ids]
++ @n.xdut.xin.xmsna.nsg13_lv_nmos[vds]
++ @n.xdut.xin.xmsna.nsg13_lv_nmos[vdss]
++ @n.xdut.xin.xmsnb.nsg13_lv_nmos[ids]
++ @n.xdut.xin.xmsnb.nsg13_lv_nmos[vds]
++ @n.xdut.xin.xmsnb.nsg13_lv_nmos[vdss]
++ @n.xdut.xin.xmsnc.nsg13_lv_nmos[ids]
++ @n.xdut.xin.xmsnc.nsg13_lv_nmos[vds]
++ @n.xdut.xin.xmsnc.nsg13_lv_nmos[vdss]
++ @n.xdut.xin.xmsnd.nsg13_lv_nmos[ids]
++ @n.xdut.xin.xmsnd.nsg13_lv_nmos[vds]
++ @n.xdut.xin.xmsnd.nsg13_lv_nmos[vdss]
 
 * common mode 0 to VDD in 48 steps (25 mV at 1.2 V), at Vid 0, +0.2 V and -0.2 V
 alter vdp dc=0
@@ -54,36 +73,34 @@ let cmrr_db = 20 * log10(v(vdd)[0] / (maximum(vos) - minimum(vos)))
 let gain_var_pct = 100 * (maximum(g) - minimum(g)) / mean(g)
 print cmrr_db gain_var_pct
 
-* sink current and headroom of the sinks and top sources at the common-mode ends
-let isp = @n.xdut.xin.xmsp.nsg13_lv_nmos[ids]
-let isn = @n.xdut.xin.xmsn.nsg13_lv_nmos[ids]
-let hsp = @n.xdut.xin.xmsp.nsg13_lv_nmos[vds] - @n.xdut.xin.xmsp.nsg13_lv_nmos[vdss]
-let hsn = @n.xdut.xin.xmsn.nsg13_lv_nmos[vds] - @n.xdut.xin.xmsn.nsg13_lv_nmos[vdss]
-let htp = @n.xdut.xin.xptp.nsg13_lv_pmos[vds] - @n.xdut.xin.xptp.nsg13_lv_pmos[vdss]
-let htn = @n.xdut.xin.xptn.nsg13_lv_pmos[vds] - @n.xdut.xin.xptn.nsg13_lv_pmos[vdss]
+* sink current and headroom, output common mode and pin current at the common-mode ends
+let isp = @n.xdut.xin.xmspa.nsg13_lv_nmos[ids] + @n.xdut.xin.xmspb.nsg13_lv_nmos[ids] + @n.xdut.xin.xmspc.nsg13_lv_nmos[ids] + @n.xdut.xin.xmspd.nsg13_lv_nmos[ids]
+let hsp = min(min((@n.xdut.xin.xmspa.nsg13_lv_nmos[vds] - @n.xdut.xin.xmspa.nsg13_lv_nmos[vdss]), (@n.xdut.xin.xmspb.nsg13_lv_nmos[vds] - @n.xdut.xin.xmspb.nsg13_lv_nmos[vdss])), min((@n.xdut.xin.xmspc.nsg13_lv_nmos[vds] - @n.xdut.xin.xmspc.nsg13_lv_nmos[vdss]), (@n.xdut.xin.xmspd.nsg13_lv_nmos[vds] - @n.xdut.xin.xmspd.nsg13_lv_nmos[vdss])))
+let isn = @n.xdut.xin.xmsna.nsg13_lv_nmos[ids] + @n.xdut.xin.xmsnb.nsg13_lv_nmos[ids] + @n.xdut.xin.xmsnc.nsg13_lv_nmos[ids] + @n.xdut.xin.xmsnd.nsg13_lv_nmos[ids]
+let hsn = min(min((@n.xdut.xin.xmsna.nsg13_lv_nmos[vds] - @n.xdut.xin.xmsna.nsg13_lv_nmos[vdss]), (@n.xdut.xin.xmsnb.nsg13_lv_nmos[vds] - @n.xdut.xin.xmsnb.nsg13_lv_nmos[vdss])), min((@n.xdut.xin.xmsnc.nsg13_lv_nmos[vds] - @n.xdut.xin.xmsnc.nsg13_lv_nmos[vdss]), (@n.xdut.xin.xmsnd.nsg13_lv_nmos[vds] - @n.xdut.xin.xmsnd.nsg13_lv_nmos[vdss])))
+let ocm = (v(outp) + v(outn)) / 2 - v(vdd) / 2
 setplot dc2
-let isp = @n.xdut.xin.xmsp.nsg13_lv_nmos[ids]
-let isn = @n.xdut.xin.xmsn.nsg13_lv_nmos[ids]
-let hsp = @n.xdut.xin.xmsp.nsg13_lv_nmos[vds] - @n.xdut.xin.xmsp.nsg13_lv_nmos[vdss]
-let hsn = @n.xdut.xin.xmsn.nsg13_lv_nmos[vds] - @n.xdut.xin.xmsn.nsg13_lv_nmos[vdss]
-let htp = @n.xdut.xin.xptp.nsg13_lv_pmos[vds] - @n.xdut.xin.xptp.nsg13_lv_pmos[vdss]
-let htn = @n.xdut.xin.xptn.nsg13_lv_pmos[vds] - @n.xdut.xin.xptn.nsg13_lv_pmos[vdss]
+let isp = @n.xdut.xin.xmspa.nsg13_lv_nmos[ids] + @n.xdut.xin.xmspb.nsg13_lv_nmos[ids] + @n.xdut.xin.xmspc.nsg13_lv_nmos[ids] + @n.xdut.xin.xmspd.nsg13_lv_nmos[ids]
+let hsp = min(min((@n.xdut.xin.xmspa.nsg13_lv_nmos[vds] - @n.xdut.xin.xmspa.nsg13_lv_nmos[vdss]), (@n.xdut.xin.xmspb.nsg13_lv_nmos[vds] - @n.xdut.xin.xmspb.nsg13_lv_nmos[vdss])), min((@n.xdut.xin.xmspc.nsg13_lv_nmos[vds] - @n.xdut.xin.xmspc.nsg13_lv_nmos[vdss]), (@n.xdut.xin.xmspd.nsg13_lv_nmos[vds] - @n.xdut.xin.xmspd.nsg13_lv_nmos[vdss])))
+let isn = @n.xdut.xin.xmsna.nsg13_lv_nmos[ids] + @n.xdut.xin.xmsnb.nsg13_lv_nmos[ids] + @n.xdut.xin.xmsnc.nsg13_lv_nmos[ids] + @n.xdut.xin.xmsnd.nsg13_lv_nmos[ids]
+let hsn = min(min((@n.xdut.xin.xmsna.nsg13_lv_nmos[vds] - @n.xdut.xin.xmsna.nsg13_lv_nmos[vdss]), (@n.xdut.xin.xmsnb.nsg13_lv_nmos[vds] - @n.xdut.xin.xmsnb.nsg13_lv_nmos[vdss])), min((@n.xdut.xin.xmsnc.nsg13_lv_nmos[vds] - @n.xdut.xin.xmsnc.nsg13_lv_nmos[vdss]), (@n.xdut.xin.xmsnd.nsg13_lv_nmos[vds] - @n.xdut.xin.xmsnd.nsg13_lv_nmos[vdss])))
+let ocm = (v(outp) + v(outn)) / 2 - v(vdd) / 2
 setplot dc1
-let isp = @n.xdut.xin.xmsp.nsg13_lv_nmos[ids]
-let isn = @n.xdut.xin.xmsn.nsg13_lv_nmos[ids]
-let hsp = @n.xdut.xin.xmsp.nsg13_lv_nmos[vds] - @n.xdut.xin.xmsp.nsg13_lv_nmos[vdss]
-let hsn = @n.xdut.xin.xmsn.nsg13_lv_nmos[vds] - @n.xdut.xin.xmsn.nsg13_lv_nmos[vdss]
-let htp = @n.xdut.xin.xptp.nsg13_lv_pmos[vds] - @n.xdut.xin.xptp.nsg13_lv_pmos[vdss]
-let htn = @n.xdut.xin.xptn.nsg13_lv_pmos[vds] - @n.xdut.xin.xptn.nsg13_lv_pmos[vdss]
+let isp = @n.xdut.xin.xmspa.nsg13_lv_nmos[ids] + @n.xdut.xin.xmspb.nsg13_lv_nmos[ids] + @n.xdut.xin.xmspc.nsg13_lv_nmos[ids] + @n.xdut.xin.xmspd.nsg13_lv_nmos[ids]
+let hsp = min(min((@n.xdut.xin.xmspa.nsg13_lv_nmos[vds] - @n.xdut.xin.xmspa.nsg13_lv_nmos[vdss]), (@n.xdut.xin.xmspb.nsg13_lv_nmos[vds] - @n.xdut.xin.xmspb.nsg13_lv_nmos[vdss])), min((@n.xdut.xin.xmspc.nsg13_lv_nmos[vds] - @n.xdut.xin.xmspc.nsg13_lv_nmos[vdss]), (@n.xdut.xin.xmspd.nsg13_lv_nmos[vds] - @n.xdut.xin.xmspd.nsg13_lv_nmos[vdss])))
+let isn = @n.xdut.xin.xmsna.nsg13_lv_nmos[ids] + @n.xdut.xin.xmsnb.nsg13_lv_nmos[ids] + @n.xdut.xin.xmsnc.nsg13_lv_nmos[ids] + @n.xdut.xin.xmsnd.nsg13_lv_nmos[ids]
+let hsn = min(min((@n.xdut.xin.xmsna.nsg13_lv_nmos[vds] - @n.xdut.xin.xmsna.nsg13_lv_nmos[vdss]), (@n.xdut.xin.xmsnb.nsg13_lv_nmos[vds] - @n.xdut.xin.xmsnb.nsg13_lv_nmos[vdss])), min((@n.xdut.xin.xmsnc.nsg13_lv_nmos[vds] - @n.xdut.xin.xmsnc.nsg13_lv_nmos[vdss]), (@n.xdut.xin.xmsnd.nsg13_lv_nmos[vds] - @n.xdut.xin.xmsnd.nsg13_lv_nmos[vdss])))
+let ocm = (v(outp) + v(outn)) / 2 - v(vdd) / 2
 setplot dc3
 let e = length(v(outp)) - 1
 let isink_cm0_ua = 1e6 * min(min(min(min(min(dc1.isp[0], dc1.isn[0]), dc2.isp[0]), dc2.isn[0]), dc3.isp[0]), dc3.isn[0])
 let isink_vdd_ua = 1e6 * min(min(min(min(min(dc1.isp[e], dc1.isn[e]), dc2.isp[e]), dc2.isn[e]), dc3.isp[e]), dc3.isn[e])
 let sink_headroom_cm0_mv = 1000 * min(min(min(min(min(dc1.hsp[0], dc1.hsn[0]), dc2.hsp[0]), dc2.hsn[0]), dc3.hsp[0]), dc3.hsn[0])
 let sink_headroom_vdd_mv = 1000 * min(min(min(min(min(dc1.hsp[e], dc1.hsn[e]), dc2.hsp[e]), dc2.hsn[e]), dc3.hsp[e]), dc3.hsn[e])
-let top_headroom_cm0_mv = 1000 * min(min(min(min(min(dc1.htp[0], dc1.htn[0]), dc2.htp[0]), dc2.htn[0]), dc3.htp[0]), dc3.htn[0])
-let top_headroom_vdd_mv = 1000 * min(min(min(min(min(dc1.htp[e], dc1.htn[e]), dc2.htp[e]), dc2.htn[e]), dc3.htp[e]), dc3.htn[e])
-print isink_cm0_ua isink_vdd_ua
-print sink_headroom_cm0_mv sink_headroom_vdd_mv top_headroom_cm0_mv top_headroom_vdd_mv
+print isink_cm0_ua isink_vdd_ua sink_headroom_cm0_mv sink_headroom_vdd_mv
+let ocm_err_mv = 1000 * max(maximum(dc1.ocm), -minimum(dc1.ocm))
+let iin_cm0_ua = -1e6 * dc1.i(vdp)[0]
+let iin_vdd_ua = -1e6 * dc1.i(vdp)[e]
+print ocm_err_mv iin_cm0_ua iin_vdd_ua
 .endc
 .end

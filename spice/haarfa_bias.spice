@@ -22,12 +22,12 @@ XPOFF VBP PDB VDD VDD sg13_lv_pmos w=2u l=0.13u                  ; minimum switc
 * NMOS cascode line, VGS plus 0.2 V
 XPNC VBNC VBP VDD VDD sg13_lv_pmos w=40u l=1u ng=4             ; 10 uA
 XRNC VBNC NCD VSS rppd w=1u l=96.5u                             ; 25 kOhm, 0.25 V across the folding sinks
-XNNC NCD NCD VSS VSS sg13_lv_nmos w=4u l=0.5u                   ; cascode density, 10 uA at 4/0.5
+XNNC NCD NCD VSS VSS sg13_lv_nmos w=8u l=0.5u                   ; cascode density, 10 uA at 8/0.5
 XNNCOFF VBNC PDN VSS VSS sg13_lv_nmos w=1u l=0.13u               ; minimum switch, only holds VBNC at VSS
 
 * PMOS cascode line, VDD minus VSG minus 0.2 V
 XPPC PCD PCD VDD VDD sg13_lv_pmos w=8u l=0.5u                   ; cascode density, 10 uA at 8/0.5
-XRPC PCD VBPC VSS rppd w=1u l=77.2u                             ; 20 kOhm, 0.2 V across the PMOS loads
+XRPC PCD VBPC VSS rppd w=1u l=154.1u                            ; 40 kOhm, 0.4 V across the PMOS loads and their degeneration
 XNPCK VBPC IBIAS NPC VSS sg13_lv_nmos w=10u l=1u                 ; cascode as XNPK
 XNPC NPC VBN VSS VSS sg13_lv_nmos w=20u l=4u ng=2               ; 10 uA
 XPPCOFF VBPC PDB VDD VDD sg13_lv_pmos w=1u l=0.13u               ; minimum switch, only holds VBPC at VDD

@@ -1,21 +1,30 @@
 * HAARFA low-voltage folded cascode
 .subckt haarfa_fold VDD VSS D1P D1N O1P O1N CMC VBN VBP VBNC VBPC
 
-* folding sinks, fixed part
-XNFP D1P VBN VSS VSS sg13_lv_nmos w=140u l=4u ng=14            ; 70 uA, 560 um2, the same L as the VBN diode so the copy tracks
-XNFN D1N VBN VSS VSS sg13_lv_nmos w=140u l=4u ng=14              ; as XNFP
+* folding sinks, slow part of the CM control through a low-pass, most of the current
+XNFP D1P CMS VSS VSS sg13_lv_nmos w=240u l=4u ng=24            ; about 100 uA near weak inversion, so VDSAT stays low at fast_hot
+XNFN D1N CMS VSS VSS sg13_lv_nmos w=240u l=4u ng=24              ; as XNFP
+XRCS CMC CMS VSS rppd w=0.5u l=1925u                           ; 1 MOhm
+XCCS CMS VSS cap_cmim w=52u l=52u                              ; 4 pF beside both gates, a lag near 20 kHz
 
-* folding sinks, common-mode part
-XNCP D1P CMC VSS VSS sg13_lv_nmos w=14u l=1.4u ng=2            ; 20 uA at the CMFB diode's density, sized between offset and CMC speed
-XNCN D1N CMC VSS VSS sg13_lv_nmos w=14u l=1.4u ng=2              ; as XNCP
+* folding sinks, fast part of the CM control
+XNCP D1P CMC VSS VSS sg13_lv_nmos w=3u l=2u                    ; 5% of the folding current, so the CM loop crosses over below the differential one
+XNCN D1N CMC VSS VSS sg13_lv_nmos w=3u l=2u                      ; as XNCP
 
 * NMOS cascodes
-XNKP O1P VBNC D1P VSS sg13_lv_nmos w=24u l=0.5u ng=6           ; 60 uA at the VBNC diode's density
-XNKN O1N VBNC D1N VSS sg13_lv_nmos w=24u l=0.5u ng=6             ; as XNKP
+XNKP O1P VBNC D1P VSS sg13_lv_nmos w=48u l=0.5u ng=12          ; 65 uA at the VBNC diode's density
+XNKN O1N VBNC D1N VSS sg13_lv_nmos w=48u l=0.5u ng=12            ; as XNKP
+
+* load bias, a degenerated diode of its own
+XNLB LB VBN VSS VSS sg13_lv_nmos w=20u l=4u ng=2               ; 10 uA copy
+XPLB LB LB LS VDD sg13_lv_pmos w=40u l=2u ng=4                 ; 1/6 of a load
+XRLB VDD LS VSS rppd w=1u l=38.3u                              ; 10 kOhm, 0.1 V
 
 * PMOS loads and cascodes
-XPLP LP VBP VDD VDD sg13_lv_pmos w=240u l=1u ng=24             ; 60 uA, so the pair's full 60 uA can slew, the same L as the VBP diode
-XPLN LN VBP VDD VDD sg13_lv_pmos w=240u l=1u ng=24               ; as XPLP
+XPLP LP LB SP VDD sg13_lv_pmos w=240u l=2u ng=24               ; 60 uA in strong inversion, VDSAT near 0.17 V, so the pair's 45 uA can slew
+XPLN LN LB SN VDD sg13_lv_pmos w=240u l=2u ng=24                 ; as XPLP
+XRLP VDD SP VSS rppd w=6u l=38.3u                              ; 1.67 kOhm, 0.1 V, the headroom left at slow_cold
+XRLN VDD SN VSS rppd w=6u l=38.3u                                ; as XRLP
 XPKP O1P VBPC LP VDD sg13_lv_pmos w=48u l=0.5u ng=6            ; 60 uA at the VBPC diode's density
 XPKN O1N VBPC LN VDD sg13_lv_pmos w=48u l=0.5u ng=6              ; as XPKP
 
@@ -27,4 +36,8 @@ CW4 D1N VSS 2f
 CW5 LP VSS 2f
 CW6 LN VSS 2f
 CW7 CMC VSS 2f
+CW11 CMS VSS 2f
+CW8 LB VSS 5f
+CW9 SP VSS 2f
+CW10 SN VSS 2f
 .ends haarfa_fold

@@ -1,46 +1,58 @@
 * HAARFA input stage: common-mode adapter and PMOS pair
 .subckt haarfa_input VDD VSS SUMP SUMN GP GN D1P D1N ERR CTL VBN VBP PDN PDB
 
-* PMOS pair
-XTAIL TAIL VBP VDD VDD sg13_lv_pmos w=240u l=1u ng=24          ; 60 uA, 6 VBP units
-XP1 D1P GP TAIL VDD sg13_lv_pmos w=160u l=1u ng=16             ; 30 uA, moderate inversion, VSG near 0.42 V at tt
-XP2 D1N GN TAIL VDD sg13_lv_pmos w=160u l=1u ng=16               ; as XP1
+* PMOS pair, four units a side for the common-centroid array
+XTAIL TAIL VBP VDD VDD sg13_lv_pmos w=360u l=1u ng=36          ; 90 uA, 9 VBP units
+XP1A D1P GP TAIL VDD sg13_lv_pmos w=80u l=1u ng=8              ; 45 uA a side, 320 um2 a side halves the flicker of the 160 um2 first cut
+XP1B D1P GP TAIL VDD sg13_lv_pmos w=80u l=1u ng=8
+XP1C D1P GP TAIL VDD sg13_lv_pmos w=80u l=1u ng=8
+XP1D D1P GP TAIL VDD sg13_lv_pmos w=80u l=1u ng=8
+XP2A D1N GN TAIL VDD sg13_lv_pmos w=80u l=1u ng=8              ; as XP1A
+XP2B D1N GN TAIL VDD sg13_lv_pmos w=80u l=1u ng=8
+XP2C D1N GN TAIL VDD sg13_lv_pmos w=80u l=1u ng=8
+XP2D D1N GN TAIL VDD sg13_lv_pmos w=80u l=1u ng=8
 
-* shift resistors
-XRSP SUMP GP VSS rppd w=12u l=138.3u                           ; 3 kOhm, 1660 um2 for 0.05% matching
-XRSN SUMN GN VSS rppd w=12u l=138.3u                             ; as XRSP
+* shift resistors, 2 kOhm in four 500 Ohm segments
+XRSP1 SUMP RSP1 VSS rppd w=15u l=28.6u                         ; 1720 um2 a side for 0.05% matching
+XRSP2 RSP1 RSP2 VSS rppd w=15u l=28.6u
+XRSP3 RSP2 RSP3 VSS rppd w=15u l=28.6u
+XRSP4 RSP3 GP VSS rppd w=15u l=28.6u
+XRSN1 SUMN RSN1 VSS rppd w=15u l=28.6u                         ; as XRSP1
+XRSN2 RSN1 RSN2 VSS rppd w=15u l=28.6u
+XRSN3 RSN2 RSN3 VSS rppd w=15u l=28.6u
+XRSN4 RSN3 GN VSS rppd w=15u l=28.6u
 
-* controlled sinks
-XMSP GP CTL SDP VSS sg13_lv_nmos w=1152u l=3.5u ng=64           ; 340 uA at 0.18 V VDS, 4000 um2 for flicker and offset
-XMSN GN CTL SDN VSS sg13_lv_nmos w=1152u l=3.5u ng=64            ; as XMSP
-XRDP SDP SWP VSS rppd w=37u l=84u                               ; 590 Ohm, 0.2 V degeneration at 340 uA, 3100 um2
-XRDN SDN SWN VSS rppd w=37u l=84u                                ; as XRDP
+* controlled sinks, four units a side
+XMSPA GP CTL SDP VSS sg13_lv_nmos w=288u l=3.5u ng=16           ; 260 uA at tt and cm 1, 4000 um2 a side for flicker and offset
+XMSPB GP CTL SDP VSS sg13_lv_nmos w=288u l=3.5u ng=16
+XMSPC GP CTL SDP VSS sg13_lv_nmos w=288u l=3.5u ng=16
+XMSPD GP CTL SDP VSS sg13_lv_nmos w=288u l=3.5u ng=16
+XMSNA GN CTL SDN VSS sg13_lv_nmos w=288u l=3.5u ng=16           ; as XMSPA
+XMSNB GN CTL SDN VSS sg13_lv_nmos w=288u l=3.5u ng=16
+XMSNC GN CTL SDN VSS sg13_lv_nmos w=288u l=3.5u ng=16
+XMSND GN CTL SDN VSS sg13_lv_nmos w=288u l=3.5u ng=16
+
+* sink degeneration, 733 Ohm in four segments
+XRDP1 SDP RDP1 VSS rppd w=36u l=25.1u                          ; 0.19 V at 260 uA, as much as the sink headroom allows at fast_hot
+XRDP2 RDP1 RDP2 VSS rppd w=36u l=25.1u
+XRDP3 RDP2 RDP3 VSS rppd w=36u l=25.1u
+XRDP4 RDP3 SWP VSS rppd w=36u l=25.1u
+XRDN1 SDN RDN1 VSS rppd w=36u l=25.1u                          ; as XRDP1
+XRDN2 RDN1 RDN2 VSS rppd w=36u l=25.1u
+XRDN3 RDN2 RDN3 VSS rppd w=36u l=25.1u
+XRDN4 RDN3 SWN VSS rppd w=36u l=25.1u
 XSWP SWP PDB VSS VSS sg13_lv_nmos w=120u l=0.13u ng=12         ; stacks the sink off in power-down, where it leaked 20 uA into the pins at fast_hot
 XSWN SWN PDB VSS VSS sg13_lv_nmos w=120u l=0.13u ng=12           ; as XSWP
 
-* extra currents Ie, 80 uA each
-XPEB VBE VBE EB VDD sg13_lv_pmos w=8u l=2u                      ; 10 uA unit diode
-XREB VDD EB VSS rppd w=1u l=135.2u                              ; 35 kOhm, 0.35 V degeneration
+* extra currents Ie, 90 uA each
+XPEB VBE VBE EB VDD sg13_lv_pmos w=10u l=1u                     ; 10 uA unit diode, VDSAT near 0.17 V
+XREB VDD EB VSS rppd w=1u l=155.4u                              ; 40 kOhm, 0.4 V degeneration
 XNEB VBE VBN VSS VSS sg13_lv_nmos w=20u l=4u ng=2               ; 10 uA from IBIAS
-XPEP GP VBE EP VDD sg13_lv_pmos w=64u l=2u ng=8                 ; 8 units
-XREP VDD EP VSS rppd w=8u l=134.5u                              ; 1/8 of the unit resistor
-XPEN GN VBE EN VDD sg13_lv_pmos w=64u l=2u ng=8                  ; as XPEP
-XREN VDD EN VSS rppd w=8u l=134.5u                               ; as XREP
+XPEP GP VBE EP VDD sg13_lv_pmos w=90u l=1u ng=9                 ; 9 units, the reverse shift at cm 0 and low rppd plus 20 uA for the sink
+XREP VDD EP VSS rppd w=9u l=153.9u                              ; 1/9 of the unit resistor
+XPEN GN VBE EN VDD sg13_lv_pmos w=90u l=1u ng=9                  ; as XPEP
+XREN VDD EN VSS rppd w=9u l=153.9u                               ; as XREP
 XPEOFF VBE PDB VDD VDD sg13_lv_pmos w=1u l=0.13u                 ; minimum switch, only holds VBE at VDD
-
-* top-source replica, one eighth of a side, I_top = I_sink - Ie
-XMSR RX CTL SDR VSS sg13_lv_nmos w=144u l=3.5u ng=8             ; 1/8 sink
-XRDR SDR SWR VSS rppd w=4.625u l=84u                            ; 8 times the sink degeneration
-XSWR SWR PDB VSS VSS sg13_lv_nmos w=15u l=0.13u ng=2            ; 1/8 of the sinks' switch, so the replica sees the same source resistance
-XPER RX VBE ER VDD sg13_lv_pmos w=8u l=2u                       ; one Ie unit, 1/8 of Ie
-XRER VDD ER VSS rppd w=1u l=135.2u                               ; unit resistor, as XREB
-XPRK TG VSS RX VDD sg13_lv_pmos w=36u l=0.5u ng=2               ; grounded-gate cascode, holds RX near the gate voltage GP
-XPTR TG TG VDD VDD sg13_lv_pmos w=216u l=1.75u ng=12            ; 1/8 top source
-XPTOFF TG PDB VDD VDD sg13_lv_pmos w=2u l=0.13u                  ; minimum switch, only holds TG at VDD
-
-* top sources
-XPTP SUMP TG VDD VDD sg13_lv_pmos w=1728u l=1.75u ng=96         ; weak inversion, VDSAT near 0.1 V at 255 uA, 3000 um2
-XPTN SUMN TG VDD VDD sg13_lv_pmos w=1728u l=1.75u ng=96          ; as XPTP
 
 * reference, half from the supply and half from IBIAS so it holds at both extremes
 XPRS VDD PDN RT VDD sg13_lv_pmos w=10u l=0.13u                   ; divider switch, open in power-down
@@ -67,8 +79,6 @@ CW3 GP VSS 12f
 CW4 GN VSS 12f
 CW5 CTL VSS 22f
 CW6 ERR VSS 2f
-CW7 TG VSS 22f
-CW15 RX VSS 2f
 CW8 VBE VSS 12f
 CW9 VREF VSS 12f
 CW10 TAIL VSS 5f
@@ -76,7 +86,8 @@ CW11 D1P VSS 5f
 CW12 D1N VSS 5f
 CW13 EAD VSS 2f
 CW14 EAS VSS 2f
+CW15 SDP VSS 2f
 CW16 SWP VSS 2f
 CW17 SWN VSS 2f
-CW18 SWR VSS 2f
+CW18 SDN VSS 2f
 .ends haarfa_input

@@ -1,16 +1,21 @@
 * HAARFA class-A Miller output stage
-.subckt haarfa_out VDD VSS IN OUT VBP
+.subckt haarfa_out VDD VSS IN OUT VBP PDN
 
 * driver and load
 XMN OUT IN VSS VSS sg13_lv_nmos w=20u l=1u ng=4                 ; strong inversion, holds O1 near 0.5 V so the folding cascodes stay saturated
-XMP OUT VBP VDD VDD sg13_lv_pmos w=1000u l=1u ng=100            ; 250 uA, 25 VBP units, covers the network's 100 uA
+XMP OUT VBP SMP VDD sg13_lv_pmos w=1000u l=1u ng=100            ; 250 uA, 25 VBP units, covers the network's 100 uA
+XMPS SMP PDN VDD VDD sg13_lv_pmos w=100u l=0.13u ng=10           ; stacked off switch, the bare source leaked about 1 uA at 105 C
+
+* power-down
+XNOFF IN PDN VSS VSS sg13_lv_nmos w=1u l=0.13u                   ; holds O1 at VSS, so the driver takes no current from the pins
 
 * compensation
 XRZ IN MID VSS rppd w=2u l=4.4u                                  ; about 1/gm2
-XCC MID OUT cap_cmim w=51u l=51u                                 ; 3.9 pF, crossover near 6.5 MHz
+XCC MID OUT cap_cmim w=56u l=56u                                 ; 4.7 pF, gm1/(2 pi 30 MHz) for 0.9 mS
 
 * wire loads, estimated
 CW1 OUT VSS 12f
 CW2 IN VSS 2f
 CW3 MID VSS 2f
+CW4 SMP VSS 2f
 .ends haarfa_out
