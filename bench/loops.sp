@@ -16,10 +16,10 @@ RSN scm inn 1k
 XBIAS vdd 0 ibias pd vbn vbp vbnc vbpc pdn pdb haarfa_bias
 XGAIN 0 inp inn sump sumn outpg outng haarfa_gain
 XIN vdd 0 sump sumn gp gn d1p d1n err ctl vbn vbp pdn pdb haarfa_input
-XFOLD vdd 0 d1p d1n o1p o1n cmcf vbn vbp vbnc vbpc haarfa_fold
+XFOLD vdd 0 d1p d1n o1p o1n cmcf vbn vbp vbnc vbpc pdb haarfa_fold
 XOUTP vdd 0 o1p outp vbp pdn haarfa_out
 XOUTN vdd 0 o1n outn vbp pdn haarfa_out
-XCMFB vdd 0 outp outn cmc vbn pdn haarfa_cmfb
+XCMFB vdd 0 outp outn cmc vbn pdn pdb haarfa_cmfb
 
 * probes: a series voltage and a shunt current at each break, zero at DC
 VDMP outp outpg dc 0 ac 0

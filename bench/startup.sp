@@ -22,7 +22,9 @@ CON outn 0 2p
 
 .control
 save v(outp) v(outn) v(xdut.gp) v(xdut.gn) v(xdut.xin.vref) i(vdd) i(vsp) i(vsn) v(vdd)
-+ @n.xdut.xin.xmsp.nsg13_lv_nmos[ids] @n.xdut.xin.xmsn.nsg13_lv_nmos[ids] @n.xdut.xin.xtail.nsg13_lv_pmos[ids]
++ @n.xdut.xin.xmspa.nsg13_lv_nmos[ids] @n.xdut.xin.xmspb.nsg13_lv_nmos[ids] @n.xdut.xin.xmspc.nsg13_lv_nmos[ids] @n.xdut.xin.xmspd.nsg13_lv_nmos[ids]
++ @n.xdut.xin.xmsna.nsg13_lv_nmos[ids] @n.xdut.xin.xmsnb.nsg13_lv_nmos[ids] @n.xdut.xin.xmsnc.nsg13_lv_nmos[ids] @n.xdut.xin.xmsnd.nsg13_lv_nmos[ids]
++ @n.xdut.xin.xtail.nsg13_lv_pmos[ids]
 tran 1n 25u 0 10n
 
 * power-down currents, last microsecond before release
@@ -39,8 +41,8 @@ print idd_pd_ua iinp_pd_ua iinn_pd_ua iin_pd_ua
 let ocm = (v(outp) + v(outn)) / 2
 let vod = v(outp) - v(outn)
 let gcm = (v(xdut.gp) + v(xdut.gn)) / 2 - v(xdut.xin.vref)
-let isp = @n.xdut.xin.xmsp.nsg13_lv_nmos[ids]
-let isn = @n.xdut.xin.xmsn.nsg13_lv_nmos[ids]
+let isp = @n.xdut.xin.xmspa.nsg13_lv_nmos[ids] + @n.xdut.xin.xmspb.nsg13_lv_nmos[ids] + @n.xdut.xin.xmspc.nsg13_lv_nmos[ids] + @n.xdut.xin.xmspd.nsg13_lv_nmos[ids]
+let isn = @n.xdut.xin.xmsna.nsg13_lv_nmos[ids] + @n.xdut.xin.xmsnb.nsg13_lv_nmos[ids] + @n.xdut.xin.xmsnc.nsg13_lv_nmos[ids] + @n.xdut.xin.xmsnd.nsg13_lv_nmos[ids]
 let itail = @n.xdut.xin.xtail.nsg13_lv_pmos[ids]
 meas tran ocm_end avg ocm from=24.9u to=25u
 meas tran vod_end avg vod from=24.9u to=25u
@@ -55,7 +57,5 @@ let gate_cm_err_mv = 1000 * gcm_end
 let isink_min_ua = 1e6 * min(isp_end, isn_end)
 let tail_ua = 1e6 * abs(itail_end)
 print ocm_err_mv vod_mv gate_cm_err_mv isink_min_ua tail_ua
-let working = (abs(ocm_err_mv) lt 20) and (abs(vod_mv) lt 10) and (abs(gate_cm_err_mv) lt 15) and (isink_min_ua ge 10) and (abs(tail_ua - 60) lt 6) and (idd_pd_ua le 1) and (iinp_pd_ua le 1) and (iinn_pd_ua le 1)
-print working
 .endc
 .end

@@ -10,8 +10,8 @@
 XBIAS VDD VSS IBIAS PD VBN VBP VBNC VBPC PDN PDB haarfa_bias
 XGAIN VSS INP INN SUMP SUMN OUTP OUTN haarfa_gain
 XIN VDD VSS SUMP SUMN GP GN D1P D1N CTL CTL VBN VBP PDN PDB haarfa_input
-XFOLD VDD VSS D1P D1N O1P O1N CMC VBN VBP VBNC VBPC haarfa_fold
+XFOLD VDD VSS D1P D1N O1P O1N CMC VBN VBP VBNC VBPC PDB haarfa_fold
 XOUTP VDD VSS O1P OUTP VBP PDN haarfa_out
 XOUTN VDD VSS O1N OUTN VBP PDN haarfa_out
-XCMFB VDD VSS OUTP OUTN CMC VBN PDN haarfa_cmfb
+XCMFB VDD VSS OUTP OUTN CMC VBN PDN PDB haarfa_cmfb
 .ends haarfa

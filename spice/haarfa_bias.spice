@@ -14,7 +14,8 @@ XNOFF IBIAS PDN VSS VSS sg13_lv_nmos w=2u l=0.13u              ; takes IBIAS to 
 XNOFF2 VBN PDN VSS VSS sg13_lv_nmos w=1u l=0.13u                 ; minimum switch, only holds VBN at VSS
 
 * PMOS reference line
-XNP NP VBN VSS VSS sg13_lv_nmos w=20u l=4u ng=2                 ; 10 uA copy
+XNP NP VBN SNP VSS sg13_lv_nmos w=20u l=4u ng=2                 ; 10 uA copy
+XNPS SNP PDB VSS VSS sg13_lv_nmos w=10u l=0.13u                 ; stacked off switch against leakage in power-down
 XNPK VBP IBIAS NP VSS sg13_lv_nmos w=10u l=1u                   ; cascode, the bare copy ran 17% high
 XPD VBP VBP VDD VDD sg13_lv_pmos w=40u l=1u ng=4                ; 2.5 uA per 10/1, so the 60 uA tail keeps VDSAT near 0.1 V
 XPOFF VBP PDB VDD VDD sg13_lv_pmos w=2u l=0.13u                  ; minimum switch, only holds VBP at VDD
@@ -29,7 +30,8 @@ XNNCOFF VBNC PDN VSS VSS sg13_lv_nmos w=1u l=0.13u               ; minimum switc
 XPPC PCD PCD VDD VDD sg13_lv_pmos w=8u l=0.5u                   ; cascode density, 10 uA at 8/0.5
 XRPC PCD VBPC VSS rppd w=1u l=154.1u                            ; 40 kOhm, 0.4 V across the PMOS loads and their degeneration
 XNPCK VBPC IBIAS NPC VSS sg13_lv_nmos w=10u l=1u                 ; cascode as XNPK
-XNPC NPC VBN VSS VSS sg13_lv_nmos w=20u l=4u ng=2               ; 10 uA
+XNPC NPC VBN SNPC VSS sg13_lv_nmos w=20u l=4u ng=2              ; 10 uA
+XNPCS SNPC PDB VSS VSS sg13_lv_nmos w=10u l=0.13u               ; stacked off switch against leakage in power-down
 XPPCOFF VBPC PDB VDD VDD sg13_lv_pmos w=1u l=0.13u               ; minimum switch, only holds VBPC at VDD
 
 * wire loads, estimated
@@ -44,4 +46,6 @@ CW8 NP VSS 2f
 CW9 NPC VSS 2f
 CW10 NCD VSS 2f
 CW11 PCD VSS 2f
+CW12 SNP VSS 2f
+CW13 SNPC VSS 2f
 .ends haarfa_bias

@@ -1,5 +1,5 @@
 * HAARFA low-voltage folded cascode
-.subckt haarfa_fold VDD VSS D1P D1N O1P O1N CMC VBN VBP VBNC VBPC
+.subckt haarfa_fold VDD VSS D1P D1N O1P O1N CMC VBN VBP VBNC VBPC PDB
 
 * folding sinks, slow part of the CM control through a low-pass, most of the current
 XNFP D1P CMS VSS VSS sg13_lv_nmos w=240u l=4u ng=24            ; about 100 uA near weak inversion, so VDSAT stays low at fast_hot
@@ -7,18 +7,27 @@ XNFN D1N CMS VSS VSS sg13_lv_nmos w=240u l=4u ng=24              ; as XNFP
 XRCS CMC CMS VSS rppd w=0.5u l=1925u                           ; 1 MOhm
 XCCS CMS VSS cap_cmim w=52u l=52u                              ; 4 pF beside both gates, a lag near 20 kHz
 
+* start-up bypass of the lag, on for about 2 us after power-down ends
+XSWF CMC FAST CMS VSS sg13_lv_nmos w=4u l=0.13u                ; the lag alone took over 20 us to bring CMS up from VSS
+XPFP FAST PDB VDD VDD sg13_lv_pmos w=1u l=0.13u                ; holds FAST at VDD in power-down
+XNFD FAST VBN SFD VSS sg13_lv_nmos w=2u l=4u                   ; 1 uA once the bias is up
+XNFS SFD PDB VSS VSS sg13_lv_nmos w=1u l=0.13u                 ; stacked off switch against leakage from FAST in power-down
+XCFD FAST VSS cap_cmim w=45u l=45u                             ; 3 pF, FAST falls below the switch's threshold in about 2.5 us
+
 * folding sinks, fast part of the CM control
-XNCP D1P CMC VSS VSS sg13_lv_nmos w=3u l=2u                    ; 5% of the folding current, so the CM loop crosses over below the differential one
-XNCN D1N CMC VSS VSS sg13_lv_nmos w=3u l=2u                      ; as XNCP
+XNCP D1P CMC VSS VSS sg13_lv_nmos w=6u l=2u                    ; 5% of the folding current, so the CM loop crosses over below the differential one
+XNCN D1N CMC VSS VSS sg13_lv_nmos w=6u l=2u                      ; as XNCP
 
 * NMOS cascodes
 XNKP O1P VBNC D1P VSS sg13_lv_nmos w=48u l=0.5u ng=12          ; 65 uA at the VBNC diode's density
 XNKN O1N VBNC D1N VSS sg13_lv_nmos w=48u l=0.5u ng=12            ; as XNKP
 
 * load bias, a degenerated diode of its own
-XNLB LB VBN VSS VSS sg13_lv_nmos w=20u l=4u ng=2               ; 10 uA copy
+XNLB LB VBN SLB VSS sg13_lv_nmos w=20u l=4u ng=2               ; 10 uA copy
+XNLS SLB PDB VSS VSS sg13_lv_nmos w=10u l=0.13u                ; stacked off switch, this copy leaked 0.33 uA at fast_hot in power-down
 XPLB LB LB LS VDD sg13_lv_pmos w=40u l=2u ng=4                 ; 1/6 of a load
 XRLB VDD LS VSS rppd w=1u l=38.3u                              ; 10 kOhm, 0.1 V
+XPLBOFF LB PDB VDD VDD sg13_lv_pmos w=1u l=0.13u               ; minimum switch, holds the loads off in power-down
 
 * PMOS loads and cascodes
 XPLP LP LB SP VDD sg13_lv_pmos w=240u l=2u ng=24               ; 60 uA in strong inversion, VDSAT near 0.17 V, so the pair's 45 uA can slew
@@ -37,6 +46,9 @@ CW5 LP VSS 2f
 CW6 LN VSS 2f
 CW7 CMC VSS 2f
 CW11 CMS VSS 2f
+CW12 FAST VSS 2f
+CW13 SFD VSS 2f
+CW14 SLB VSS 2f
 CW8 LB VSS 5f
 CW9 SP VSS 2f
 CW10 SN VSS 2f
