@@ -1,10 +1,12 @@
 # HAARFA: simulation at typical, the project's own tests, and sign-off
 SIGNOFF ?= signoff
 PYTHON ?= python3
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
+LAYOUTS := build/layout/haarfa_input.gds
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := step dc loops startup noise supply
 
-.PHONY: all typical test unit signoff corners clean
+.PHONY: all typical test unit layout pictures signoff corners clean
 
 all: typical
 
@@ -17,7 +19,17 @@ typical:
 unit:
 	$(PYTHON) -m unittest discover -s tests -p 'test_*.py' -v
 
-signoff:
+# drawn cores, from their klayout.db scripts
+layout: $(LAYOUTS)
+
+build/layout/%.gds: layout/%.py
+	$(KLAYOUT_PYTHON) $< $@
+
+# the committed pictures, remade by hand after a layout change
+pictures: $(LAYOUTS)
+	@for gds in $(LAYOUTS); do $(KLAYOUT_PYTHON) layout/png.py $$gds layout/$$(basename $$gds .gds).png; done
+
+signoff: layout
 	@for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
 
 test: unit signoff

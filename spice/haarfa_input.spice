@@ -72,22 +72,4 @@ XNAO ERR EAD VSS VSS sg13_lv_nmos w=40u l=2u ng=4                ; as XNAD, 1:1 
 XCL ERR VSS cap_cmim w=40u l=40u                                 ; 2.4 pF load, the sink gates add about 80 pF more
 XNCOFF CTL PDN VSS VSS sg13_lv_nmos w=4u l=0.13u                 ; no shift current in power-down
 
-* wire loads, estimated
-CW1 SUMP VSS 12f
-CW2 SUMN VSS 12f
-CW3 GP VSS 12f
-CW4 GN VSS 12f
-CW5 CTL VSS 22f
-CW6 ERR VSS 2f
-CW8 VBE VSS 12f
-CW9 VREF VSS 12f
-CW10 TAIL VSS 5f
-CW11 D1P VSS 5f
-CW12 D1N VSS 5f
-CW13 EAD VSS 2f
-CW14 EAS VSS 2f
-CW15 SDP VSS 2f
-CW16 SWP VSS 2f
-CW17 SWN VSS 2f
-CW18 SDN VSS 2f
 .ends haarfa_input
