@@ -103,7 +103,7 @@ class Core:
     def pcell(self, name, params, x, y, rotate=False):
         key = (name, tuple(sorted(params.items())))
         if key not in self.pcells:
-            self.pcells[key] = self.layout.create_cell(name, "SG13_dev", {k: v for k, v in params.items()})
+            self.pcells[key] = self.layout.create_cell(name, "SG13_dev", params)
         cell = self.pcells[key]
         trans = db.DTrans(db.DTrans.R90 if rotate else db.DTrans.R0, db.DVector(snap(x), snap(y)))
         self.cell.insert(db.DCellInstArray(cell.cell_index(), trans))
@@ -126,12 +126,10 @@ class Row:
         self.cell = core.layout.create_cell(name)
         core.cell = self.cell
         self.y = 0.0
-        y = 0.0
         self.x = 0.0
-        self.top = y
-        self.bottom = y
+        self.top = 0.0
+        self.bottom = 0.0
         self.pins = {"up": [], "down": []}
-        self.wells = []
 
     def pin(self, direction, net, x, y, layer):
         self.pins[direction].append((net, snap(x), snap(y), layer))
@@ -173,8 +171,6 @@ class Row:
         self.pin("up", drain, drains[-1], mid, "m2")
 
         right = x0 + ng * pitch + 0.38
-        if kind == "p":
-            self.wells.append((x0 - 1.0, right))
         self.x = right + GAP
         self.top = max(self.top, top + 0.62)
 
