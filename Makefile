@@ -6,15 +6,29 @@ LAYOUTS := build/layout/haarfa_input.gds
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := step dc loops startup noise supply
 
-.PHONY: all typical test unit layout pictures signoff corners clean
+.PHONY: all typical test unit layout pictures signoff crossings review clean
 
 all: typical
 
 # every bench once at tt, without the mismatch samples
 # the exit status is the simulation's, so a missed row still fails after the table is printed
-typical:
+typical: layout
 	@$(SIGNOFF) sim signoff/haarfa.toml $(BENCHES) --corner tt --samples 0; status=$$?; \
 	cat build/signoff/haarfa.sim.$(subst $(eval) ,+,$(BENCHES))/spec/table.md; exit $$status
+
+# the six corner crossings that the ranges allow, outside CI; results go by hand into doc/crossings.md
+CROSSINGS := ss_cold_high,ff_hot_low,ss_cold_low_rlow,ff_hot_high_rhigh,sf_cold_low,fs_hot_low
+CROSSING_BENCHES := step dc loops startup
+
+crossings: layout
+	@$(SIGNOFF) sim signoff/crossings/haarfa_crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0; status=$$?; \
+	cat build/signoff/haarfa_crossings.sim.$(subst $(eval) ,+,$(CROSSING_BENCHES))/spec/table.md; exit $$status
+
+# review runs of the design review, outside CI: the pair-gate pole with the pair's operating point (schematic),
+# and the dc samples with mismatch on the sinks and their resistors only
+review: layout
+	$(SIGNOFF) sim signoff/crossings/haarfa_crossings.toml gate_pole --corner tt,slow_cold,fast_hot --schematic --samples 0
+	$(PYTHON) review/sink_mismatch.py
 
 unit:
 	$(PYTHON) -m unittest discover -s tests -p 'test_*.py' -v

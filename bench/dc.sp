@@ -21,32 +21,34 @@ XDUT vdd 0 inp inn outp outn ibias pd haarfa
 COP outp 0 2p
 CON outn 0 2p
 
+* starting point of the sweep; Newton's method failed from the default at the cold corners, cm 0
+.nodeset v(outp)={vdd/2} v(outn)={vdd/2} v(xdut.o1p)=0.5 v(xdut.o1n)=0.5 v(xdut.d1p)=0.22 v(xdut.d1n)=0.22 v(xdut.cmc)=0.3 v(xdut.xfold.cms)=0.3 v(xdut.gp)=0.38 v(xdut.gn)=0.38 v(xdut.ctl)=0.25
+
+* sink replicas: each sink's degeneration chain and one sink unit, copied at the DUT's node voltages,
+* so the sink current and headroom need no device probe inside the extracted core
+ERDP rdp 0 xdut.xin.sdp xdut.xin.swp 1
+VIDP rdp rdp0 0
+XRDP1 rdp0 rdp1 0 rppd w=36u l=25.1u
+XRDP2 rdp1 rdp2 0 rppd w=36u l=25.1u
+XRDP3 rdp2 rdp3 0 rppd w=36u l=25.1u
+XRDP4 rdp3 0 0 rppd w=36u l=25.1u
+ERDN rdn 0 xdut.xin.sdn xdut.xin.swn 1
+VIDN rdn rdn0 0
+XRDN1 rdn0 rdn1 0 rppd w=36u l=25.1u
+XRDN2 rdn1 rdn2 0 rppd w=36u l=25.1u
+XRDN3 rdn2 rdn3 0 rppd w=36u l=25.1u
+XRDN4 rdn3 0 0 rppd w=36u l=25.1u
+EMDP mdp 0 xdut.gp 0 1
+EMGP mgp 0 xdut.ctl 0 1
+EMSP msp 0 xdut.xin.sdp 0 1
+XMSP mdp mgp msp 0 sg13_lv_nmos w=288u l=3.5u ng=16
+EMDN mdn 0 xdut.gn 0 1
+EMSN msn 0 xdut.xin.sdn 0 1
+XMSN mdn mgp msn 0 sg13_lv_nmos w=288u l=3.5u ng=16
+
 .control
-save v(outp) v(outn) v(sp) v(sn) v(scm) v(vdd) i(vdp)
-+ @n.xdut.xin.xmspa.nsg13_lv_nmos[ids]
-+ @n.xdut.xin.xmspa.nsg13_lv_nmos[vds]
-+ @n.xdut.xin.xmspa.nsg13_lv_nmos[vdss]
-+ @n.xdut.xin.xmspb.nsg13_lv_nmos[ids]
-+ @n.xdut.xin.xmspb.nsg13_lv_nmos[vds]
-+ @n.xdut.xin.xmspb.nsg13_lv_nmos[vdss]
-+ @n.xdut.xin.xmspc.nsg13_lv_nmos[ids]
-+ @n.xdut.xin.xmspc.nsg13_lv_nmos[vds]
-+ @n.xdut.xin.xmspc.nsg13_lv_nmos[vdss]
-+ @n.xdut.xin.xmspd.nsg13_lv_nmos[ids]
-+ @n.xdut.xin.xmspd.nsg13_lv_nmos[vds]
-+ @n.xdut.xin.xmspd.nsg13_lv_nmos[vdss]
-+ @n.xdut.xin.xmsna.nsg13_lv_nmos[ids]
-+ @n.xdut.xin.xmsna.nsg13_lv_nmos[vds]
-+ @n.xdut.xin.xmsna.nsg13_lv_nmos[vdss]
-+ @n.xdut.xin.xmsnb.nsg13_lv_nmos[ids]
-+ @n.xdut.xin.xmsnb.nsg13_lv_nmos[vds]
-+ @n.xdut.xin.xmsnb.nsg13_lv_nmos[vdss]
-+ @n.xdut.xin.xmsnc.nsg13_lv_nmos[ids]
-+ @n.xdut.xin.xmsnc.nsg13_lv_nmos[vds]
-+ @n.xdut.xin.xmsnc.nsg13_lv_nmos[vdss]
-+ @n.xdut.xin.xmsnd.nsg13_lv_nmos[ids]
-+ @n.xdut.xin.xmsnd.nsg13_lv_nmos[vds]
-+ @n.xdut.xin.xmsnd.nsg13_lv_nmos[vdss]
+save v(outp) v(outn) v(sp) v(sn) v(scm) v(vdd) i(vdp) i(vidp) i(vidn) v(mdp) v(msp) v(mdn) v(msn)
++ @n.xmsp.nsg13_lv_nmos[vdss] @n.xmsn.nsg13_lv_nmos[vdss]
 
 * common mode 0 to VDD in 48 steps (25 mV at 1.2 V), at Vid 0, +0.2 V and -0.2 V
 alter vdp dc=0
@@ -74,22 +76,22 @@ let gain_var_pct = 100 * (maximum(g) - minimum(g)) / mean(g)
 print cmrr_db gain_var_pct
 
 * sink current and headroom, output common mode and pin current at the common-mode ends
-let isp = @n.xdut.xin.xmspa.nsg13_lv_nmos[ids] + @n.xdut.xin.xmspb.nsg13_lv_nmos[ids] + @n.xdut.xin.xmspc.nsg13_lv_nmos[ids] + @n.xdut.xin.xmspd.nsg13_lv_nmos[ids]
-let hsp = min(min((@n.xdut.xin.xmspa.nsg13_lv_nmos[vds] - @n.xdut.xin.xmspa.nsg13_lv_nmos[vdss]), (@n.xdut.xin.xmspb.nsg13_lv_nmos[vds] - @n.xdut.xin.xmspb.nsg13_lv_nmos[vdss])), min((@n.xdut.xin.xmspc.nsg13_lv_nmos[vds] - @n.xdut.xin.xmspc.nsg13_lv_nmos[vdss]), (@n.xdut.xin.xmspd.nsg13_lv_nmos[vds] - @n.xdut.xin.xmspd.nsg13_lv_nmos[vdss])))
-let isn = @n.xdut.xin.xmsna.nsg13_lv_nmos[ids] + @n.xdut.xin.xmsnb.nsg13_lv_nmos[ids] + @n.xdut.xin.xmsnc.nsg13_lv_nmos[ids] + @n.xdut.xin.xmsnd.nsg13_lv_nmos[ids]
-let hsn = min(min((@n.xdut.xin.xmsna.nsg13_lv_nmos[vds] - @n.xdut.xin.xmsna.nsg13_lv_nmos[vdss]), (@n.xdut.xin.xmsnb.nsg13_lv_nmos[vds] - @n.xdut.xin.xmsnb.nsg13_lv_nmos[vdss])), min((@n.xdut.xin.xmsnc.nsg13_lv_nmos[vds] - @n.xdut.xin.xmsnc.nsg13_lv_nmos[vdss]), (@n.xdut.xin.xmsnd.nsg13_lv_nmos[vds] - @n.xdut.xin.xmsnd.nsg13_lv_nmos[vdss])))
+let isp = i(vidp)
+let isn = i(vidn)
+let hsp = v(mdp) - v(msp) - @n.xmsp.nsg13_lv_nmos[vdss]
+let hsn = v(mdn) - v(msn) - @n.xmsn.nsg13_lv_nmos[vdss]
 let ocm = (v(outp) + v(outn)) / 2 - v(vdd) / 2
 setplot dc2
-let isp = @n.xdut.xin.xmspa.nsg13_lv_nmos[ids] + @n.xdut.xin.xmspb.nsg13_lv_nmos[ids] + @n.xdut.xin.xmspc.nsg13_lv_nmos[ids] + @n.xdut.xin.xmspd.nsg13_lv_nmos[ids]
-let hsp = min(min((@n.xdut.xin.xmspa.nsg13_lv_nmos[vds] - @n.xdut.xin.xmspa.nsg13_lv_nmos[vdss]), (@n.xdut.xin.xmspb.nsg13_lv_nmos[vds] - @n.xdut.xin.xmspb.nsg13_lv_nmos[vdss])), min((@n.xdut.xin.xmspc.nsg13_lv_nmos[vds] - @n.xdut.xin.xmspc.nsg13_lv_nmos[vdss]), (@n.xdut.xin.xmspd.nsg13_lv_nmos[vds] - @n.xdut.xin.xmspd.nsg13_lv_nmos[vdss])))
-let isn = @n.xdut.xin.xmsna.nsg13_lv_nmos[ids] + @n.xdut.xin.xmsnb.nsg13_lv_nmos[ids] + @n.xdut.xin.xmsnc.nsg13_lv_nmos[ids] + @n.xdut.xin.xmsnd.nsg13_lv_nmos[ids]
-let hsn = min(min((@n.xdut.xin.xmsna.nsg13_lv_nmos[vds] - @n.xdut.xin.xmsna.nsg13_lv_nmos[vdss]), (@n.xdut.xin.xmsnb.nsg13_lv_nmos[vds] - @n.xdut.xin.xmsnb.nsg13_lv_nmos[vdss])), min((@n.xdut.xin.xmsnc.nsg13_lv_nmos[vds] - @n.xdut.xin.xmsnc.nsg13_lv_nmos[vdss]), (@n.xdut.xin.xmsnd.nsg13_lv_nmos[vds] - @n.xdut.xin.xmsnd.nsg13_lv_nmos[vdss])))
+let isp = i(vidp)
+let isn = i(vidn)
+let hsp = v(mdp) - v(msp) - @n.xmsp.nsg13_lv_nmos[vdss]
+let hsn = v(mdn) - v(msn) - @n.xmsn.nsg13_lv_nmos[vdss]
 let ocm = (v(outp) + v(outn)) / 2 - v(vdd) / 2
 setplot dc1
-let isp = @n.xdut.xin.xmspa.nsg13_lv_nmos[ids] + @n.xdut.xin.xmspb.nsg13_lv_nmos[ids] + @n.xdut.xin.xmspc.nsg13_lv_nmos[ids] + @n.xdut.xin.xmspd.nsg13_lv_nmos[ids]
-let hsp = min(min((@n.xdut.xin.xmspa.nsg13_lv_nmos[vds] - @n.xdut.xin.xmspa.nsg13_lv_nmos[vdss]), (@n.xdut.xin.xmspb.nsg13_lv_nmos[vds] - @n.xdut.xin.xmspb.nsg13_lv_nmos[vdss])), min((@n.xdut.xin.xmspc.nsg13_lv_nmos[vds] - @n.xdut.xin.xmspc.nsg13_lv_nmos[vdss]), (@n.xdut.xin.xmspd.nsg13_lv_nmos[vds] - @n.xdut.xin.xmspd.nsg13_lv_nmos[vdss])))
-let isn = @n.xdut.xin.xmsna.nsg13_lv_nmos[ids] + @n.xdut.xin.xmsnb.nsg13_lv_nmos[ids] + @n.xdut.xin.xmsnc.nsg13_lv_nmos[ids] + @n.xdut.xin.xmsnd.nsg13_lv_nmos[ids]
-let hsn = min(min((@n.xdut.xin.xmsna.nsg13_lv_nmos[vds] - @n.xdut.xin.xmsna.nsg13_lv_nmos[vdss]), (@n.xdut.xin.xmsnb.nsg13_lv_nmos[vds] - @n.xdut.xin.xmsnb.nsg13_lv_nmos[vdss])), min((@n.xdut.xin.xmsnc.nsg13_lv_nmos[vds] - @n.xdut.xin.xmsnc.nsg13_lv_nmos[vdss]), (@n.xdut.xin.xmsnd.nsg13_lv_nmos[vds] - @n.xdut.xin.xmsnd.nsg13_lv_nmos[vdss])))
+let isp = i(vidp)
+let isn = i(vidn)
+let hsp = v(mdp) - v(msp) - @n.xmsp.nsg13_lv_nmos[vdss]
+let hsn = v(mdn) - v(msn) - @n.xmsn.nsg13_lv_nmos[vdss]
 let ocm = (v(outp) + v(outn)) / 2 - v(vdd) / 2
 setplot dc3
 let e = length(v(outp)) - 1

@@ -20,11 +20,28 @@ XDUT vdd 0 inp inn outp outn ibias pd haarfa
 COP outp 0 2p
 CON outn 0 2p
 
+* replicas of the sink degeneration chains and of the tail, copied at the DUT's node voltages,
+* so the currents need no device probe inside the extracted core and none is drawn from VDD
+ERDP rdp 0 xdut.xin.sdp xdut.xin.swp 1
+VIDP rdp rdp0 0
+XRDP1 rdp0 rdp1 0 rppd w=36u l=25.1u
+XRDP2 rdp1 rdp2 0 rppd w=36u l=25.1u
+XRDP3 rdp2 rdp3 0 rppd w=36u l=25.1u
+XRDP4 rdp3 0 0 rppd w=36u l=25.1u
+ERDN rdn 0 xdut.xin.sdn xdut.xin.swn 1
+VIDN rdn rdn0 0
+XRDN1 rdn0 rdn1 0 rppd w=36u l=25.1u
+XRDN2 rdn1 rdn2 0 rppd w=36u l=25.1u
+XRDN3 rdn2 rdn3 0 rppd w=36u l=25.1u
+XRDN4 rdn3 0 0 rppd w=36u l=25.1u
+ETG tg 0 xdut.vbp 0 1
+ETD td 0 xdut.xin.tail 0 1
+ETS tsup 0 vdd 0 1
+VIT tsup ts 0
+XTAIL td tg ts tsup sg13_lv_pmos w=360u l=1u ng=36
+
 .control
-save v(outp) v(outn) v(xdut.gp) v(xdut.gn) v(xdut.xin.vref) i(vdd) i(vsp) i(vsn) v(vdd)
-+ @n.xdut.xin.xmspa.nsg13_lv_nmos[ids] @n.xdut.xin.xmspb.nsg13_lv_nmos[ids] @n.xdut.xin.xmspc.nsg13_lv_nmos[ids] @n.xdut.xin.xmspd.nsg13_lv_nmos[ids]
-+ @n.xdut.xin.xmsna.nsg13_lv_nmos[ids] @n.xdut.xin.xmsnb.nsg13_lv_nmos[ids] @n.xdut.xin.xmsnc.nsg13_lv_nmos[ids] @n.xdut.xin.xmsnd.nsg13_lv_nmos[ids]
-+ @n.xdut.xin.xtail.nsg13_lv_pmos[ids]
+save v(outp) v(outn) v(xdut.gp) v(xdut.gn) v(xdut.xin.vref) i(vdd) i(vsp) i(vsn) v(vdd) i(vidp) i(vidn) i(vit)
 tran 1n 25u 0 10n
 
 * power-down currents, last microsecond before release
@@ -41,9 +58,9 @@ print idd_pd_ua iinp_pd_ua iinn_pd_ua iin_pd_ua
 let ocm = (v(outp) + v(outn)) / 2
 let vod = v(outp) - v(outn)
 let gcm = (v(xdut.gp) + v(xdut.gn)) / 2 - v(xdut.xin.vref)
-let isp = @n.xdut.xin.xmspa.nsg13_lv_nmos[ids] + @n.xdut.xin.xmspb.nsg13_lv_nmos[ids] + @n.xdut.xin.xmspc.nsg13_lv_nmos[ids] + @n.xdut.xin.xmspd.nsg13_lv_nmos[ids]
-let isn = @n.xdut.xin.xmsna.nsg13_lv_nmos[ids] + @n.xdut.xin.xmsnb.nsg13_lv_nmos[ids] + @n.xdut.xin.xmsnc.nsg13_lv_nmos[ids] + @n.xdut.xin.xmsnd.nsg13_lv_nmos[ids]
-let itail = @n.xdut.xin.xtail.nsg13_lv_pmos[ids]
+let isp = i(vidp)
+let isn = i(vidn)
+let itail = i(vit)
 meas tran ocm_end avg ocm from=24.9u to=25u
 meas tran vod_end avg vod from=24.9u to=25u
 meas tran gcm_end avg gcm from=24.9u to=25u

@@ -39,9 +39,10 @@ RES = {
 SMALL_N = [
     ("SWP", "n", 120, 0.13, 12, "SWP", "PDB", "VSS"),
     ("SWN", "n", 120, 0.13, 12, "SWN", "PDB", "VSS"),
-    ("NEB", "n", 20, 4, 2, "VBE", "VBN", "VSS"),
-    ("NAD", "n", 40, 2, 4, "EAD", "EAD", "VSS"),
-    ("NAO", "n", 40, 2, 4, "ERR", "EAD", "VSS"),
+    ("NEB", "n", 20, 4, 2, "VBE", "VBN", "SEB"),
+    ("NEBS", "n", 10, 0.13, 1, "SEB", "PDB", "VSS"),
+    ("NAD", "n", 100, 4, 10, "EAD", "EAD", "VSS"),
+    ("NAO", "n", 100, 4, 10, "ERR", "EAD", "VSS"),
     ("NCOFF", "n", 4, 0.13, 1, "CTL", "PDN", "VSS"),
 ]
 SMALL_P = [

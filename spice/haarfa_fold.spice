@@ -7,12 +7,18 @@ XNFN D1N CMS VSS VSS sg13_lv_nmos w=240u l=4u ng=24              ; as XNFP
 XRCS CMC CMS VSS rppd w=0.5u l=1925u                           ; 1 MOhm
 XCCS CMS VSS cap_cmim w=52u l=52u                              ; 4 pF beside both gates, a lag near 20 kHz
 
-* start-up bypass of the lag, on for about 2 us after power-down ends
-XSWF CMC FAST CMS VSS sg13_lv_nmos w=4u l=0.13u                ; the lag alone took over 20 us to bring CMS up from VSS
+* start-up precharge of the slow path from a replica, for about 7 us after power-down ends
+XPFR CMR VBP VDD VDD sg13_lv_pmos w=40u l=1u ng=4              ; 10 uA copy
+XNFR CMR CMR VSS VSS sg13_lv_nmos w=22u l=4u ng=2              ; 1/11 of a folding sink, so CMR is the VGS of the nominal folding current
+XSWF CMR GO CMS VSS sg13_lv_nmos w=4u l=0.13u                  ; the lag alone took over 20 us to bring CMS up from VSS, and a bypass from CMC made the CM loop unstable
 XPFP FAST PDB VDD VDD sg13_lv_pmos w=1u l=0.13u                ; holds FAST at VDD in power-down
-XNFD FAST VBN SFD VSS sg13_lv_nmos w=2u l=4u                   ; 1 uA once the bias is up
+XNFD FAST VBN SFD VSS sg13_lv_nmos w=1u l=8u                   ; 0.25 uA once the bias is up
 XNFS SFD PDB VSS VSS sg13_lv_nmos w=1u l=0.13u                 ; stacked off switch against leakage from FAST in power-down
-XCFD FAST VSS cap_cmim w=45u l=45u                             ; 3 pF, FAST falls below the switch's threshold in about 2.5 us
+XCFD VDD FAST cap_cmim w=45u l=45u                             ; 3 pF to VDD, so FAST also rises with the supply when power comes up with PD low
+XIFN FB FAST VSS VSS sg13_lv_nmos w=0.5u l=0.13u               ; FAST crosses the inverter's threshold near VDD/2 after about 7 us
+XIFP FB FAST VDD VDD sg13_lv_pmos w=1u l=0.13u
+XIGN GO FB VSS VSS sg13_lv_nmos w=0.5u l=0.13u                 ; full-rail gate for the switch
+XIGP GO FB VDD VDD sg13_lv_pmos w=1u l=0.13u
 
 * folding sinks, fast part of the CM control
 XNCP D1P CMC VSS VSS sg13_lv_nmos w=6u l=2u                    ; 5% of the folding current, so the CM loop crosses over below the differential one
@@ -47,6 +53,9 @@ CW6 LN VSS 2f
 CW7 CMC VSS 2f
 CW11 CMS VSS 2f
 CW12 FAST VSS 2f
+CW15 CMR VSS 2f
+CW16 FB VSS 2f
+CW17 GO VSS 2f
 CW13 SFD VSS 2f
 CW14 SLB VSS 2f
 CW8 LB VSS 5f

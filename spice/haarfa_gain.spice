@@ -1,9 +1,9 @@
 * HAARFA gain network, gain 2 with a 1 kOhm source
 .subckt haarfa_gain VSS INP INN SUMP SUMN OUTP OUTN
 
-XRIP INP SUMP VSS rppd w=14u l=80.6u                 ; 1.5 kOhm, 1130 um2, so the self-heating of the 0.2 mA shift current stays below 0.1% of gain
-XRIN INN SUMN VSS rppd w=14u l=80.6u                             ; as XRIP
-XRFP OUTN SUMP VSS rppd w=7u l=134.5u                ; 5 kOhm, carries little of the shift current
+XRIP INP SUMP VSS rppd w=7u l=40.2u                  ; 1.5 kOhm, 280 um2
+XRIN INN SUMN VSS rppd w=7u l=40.2u                              ; as XRIP
+XRFP OUTN SUMP VSS rppd w=7u l=134.5u                ; 5 kOhm, same width as Rin
 XRFN OUTP SUMN VSS rppd w=7u l=134.5u                            ; as XRFP
 
 * wire loads, estimated

@@ -47,7 +47,8 @@ XSWN SWN PDB VSS VSS sg13_lv_nmos w=120u l=0.13u ng=12           ; as XSWP
 * extra currents Ie, 90 uA each
 XPEB VBE VBE EB VDD sg13_lv_pmos w=10u l=1u                     ; 10 uA unit diode, VDSAT near 0.17 V
 XREB VDD EB VSS rppd w=1u l=155.4u                              ; 40 kOhm, 0.4 V degeneration
-XNEB VBE VBN VSS VSS sg13_lv_nmos w=20u l=4u ng=2               ; 10 uA from IBIAS
+XNEB VBE VBN SEB VSS sg13_lv_nmos w=20u l=4u ng=2               ; 10 uA from IBIAS
+XNEBS SEB PDB VSS VSS sg13_lv_nmos w=10u l=0.13u                ; stacked off switch, XNEB leaked 0.34 uA from VBE at fast_hot in power-down
 XPEP GP VBE EP VDD sg13_lv_pmos w=90u l=1u ng=9                 ; 9 units, the reverse shift at cm 0 and low rppd plus 20 uA for the sink
 XREP VDD EP VSS rppd w=9u l=153.9u                              ; 1/9 of the unit resistor
 XPEN GN VBE EN VDD sg13_lv_pmos w=90u l=1u ng=9                  ; as XPEP
@@ -67,8 +68,8 @@ XPA1 EAD GP EAS VDD sg13_lv_pmos w=40u l=2u ng=4                 ; gates above r
 XPA2 EAD GN EAS VDD sg13_lv_pmos w=40u l=2u ng=4                 ; same size as XPA1
 XPA3 ERR VREF EAS VDD sg13_lv_pmos w=40u l=2u ng=4               ; same size as XPA1
 XPA4 ERR VREF EAS VDD sg13_lv_pmos w=40u l=2u ng=4               ; same size as XPA1
-XNAD EAD EAD VSS VSS sg13_lv_nmos w=40u l=2u ng=4                ; weak inversion, so ERR can pull CTL close to VSS
-XNAO ERR EAD VSS VSS sg13_lv_nmos w=40u l=2u ng=4                ; as XNAD, 1:1 mirror
+XNAD EAD EAD VSS VSS sg13_lv_nmos w=100u l=4u ng=10               ; W/L 25 centres the gate CM error between cm 0 (CTL near 0.07 V at 105 C) and cm 1 (0.42 V)
+XNAO ERR EAD VSS VSS sg13_lv_nmos w=100u l=4u ng=10               ; as XNAD, 1:1 mirror
 XCL ERR VSS cap_cmim w=40u l=40u                                 ; 2.4 pF load, the sink gates add about 80 pF more
 XNCOFF CTL PDN VSS VSS sg13_lv_nmos w=4u l=0.13u                 ; no shift current in power-down
 

@@ -37,13 +37,13 @@ R2 C ERR 1k
 C2 ERR VSS {c_ad2}
 .ends haarfa_input
 
-.subckt haarfa_fold VDD VSS D1P D1N O1P O1N CMC VBN VBP VBNC VBPC
+.subckt haarfa_fold VDD VSS D1P D1N O1P O1N CMC VBN VBP VBNC VBPC PDB
 RCMC CMC VSS 10k
 BO1P O1P VSS V = v(D1P) + v(CMC)
 BO1N O1N VSS V = v(D1N) + v(CMC)
 .ends haarfa_fold
 
-.subckt haarfa_out VDD VSS IN OUT VBP
+.subckt haarfa_out VDD VSS IN OUT VBP PDN
 EA A VSS IN VSS {a_out}
 R1 A B 1k
 C1 B VSS {c_out}
@@ -51,7 +51,7 @@ EB C VSS B VSS 1
 R2 C OUT 1k
 .ends haarfa_out
 
-.subckt haarfa_cmfb VDD VSS OUTP OUTN CMC VBN PDN
+.subckt haarfa_cmfb VDD VSS OUTP OUTN CMC VBN PDN PDB
 BA A VSS V = -{a_cm} * (v(OUTP) + v(OUTN)) / 2
 R1 A B 1k
 C1 B VSS {c_cm1}

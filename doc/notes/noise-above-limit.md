@@ -1,7 +1,16 @@
 # Input noise above the limit
 
-Measured by the noise bench at tt, cm 1 (schematic, last make test of 2026-12-24): 82.8 nV/rtHz at 100 kHz against 60, with each device's share printed. The leading shares, referred to the differential input, are the sink degeneration resistors (31 nV each), the top sources (28 each), the folding PMOS loads (23 each), the pair (16 each), the CM part of the folding sinks (15 each), the sinks (14 each), the fixed folding sinks (13 each) and the shift resistors (12 each).
+Measured by the noise bench at tt, cm 1 (schematic, make test of 2026-12-24): 82.8 nV/rtHz at 100 kHz against 60. The leading shares, referred to the differential input, were the sink degeneration resistors (31 nV each), the top sources (28 each), the folding PMOS loads (23 each), the pair (16 each), the CM part of the folding sinks (15 each), the sinks (14 each), the fixed folding sinks (13 each) and the shift resistors (12 each).
 
-Cause: the plan's 56 nV budget counted the sinks and top sources per pair of devices and gave the pair and folded cascode only 20 nV. Here the sinks carry 290 uA with 0.17 V of degeneration, and the folding loads and sinks sit in weak inversion with a gm above that of the input pair.
+Cause: the top sources hung from the summing nodes with only (VDD - 0.6)/3 of headroom, so they could be neither degenerated nor given more overdrive, and the folding loads and sinks sat in weak inversion with a gm above that of the input pair.
 
-Not fixed yet. The ways forward are more degeneration on the folding loads (about a factor 1.7 on their share), a lower gm in the folding sinks, and a larger degeneration voltage on the sinks, which needs the headroom that VREF leaves at cm 1. The row stays in signoff/pending with its figure.
+Fix, in steps, each read with `signoff sim signoff/haarfa.toml noise --corner tt` on the schematic:
+
+| Step | vn at cm 1 |
+|---|---|
+| First cut | 82.8 nV/rtHz |
+| Top sources removed, nothing else changed | 66.6 |
+| Rsh 2 kOhm, sink degeneration 0.19 V, Ie 90 uA degenerated 0.4 V, pair 4 x 80/1 um at 45 uA a side, folding loads 240/2 um degenerated 0.1 V, CM part of the folding sinks 60/2 um | 46.0 |
+| Whole folding current under the CM loop, folding sinks 240/4 um | 45.4 |
+
+With the core extracted the bench reads 45.4 nV/rtHz at cm 1, 43.8 at cm 0.5 and 38.4 at cm 0 (the last two from the schematic core).
