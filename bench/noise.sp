@@ -26,5 +26,21 @@ setplot noise1
 let vn_nv = 1e9 * inoise_spectrum
 print vn_nv
 print all > noise.txt
+
+* the same at source CM 0 and VDD/2, printed only; each analysis opens a plot of its own, so the
+* figures are carried in variables
+op
+let half = v(vdd) / 2
+set half = $&half
+alter vcm dc = 0
+noise v(outp, outn) VDP lin 1 100k 100k 1
+let vn = 1e9 * inoise_spectrum
+set vncm0 = $&vn
+alter vcm dc = $half
+noise v(outp, outn) VDP lin 1 100k 100k 1
+let vn = 1e9 * inoise_spectrum
+set vnmid = $&vn
+echo "vn_cm0_nv = $vncm0"
+echo "vn_mid_nv = $vnmid"
 .endc
 .end

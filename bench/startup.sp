@@ -20,6 +20,9 @@ XDUT vdd 0 inp inn outp outn ibias pd haarfa
 COP outp 0 2p
 CON outn 0 2p
 
+* a looser current tolerance, 0.1 nA; at the cold corners the power-down state crawled at the default
+.option abstol=1e-10
+
 * replicas of the sink degeneration chains and of the tail, copied at the DUT's node voltages,
 * so the currents need no device probe inside the extracted core and none is drawn from VDD
 ERDP rdp 0 xdut.xin.sdp xdut.xin.swp 1

@@ -5,7 +5,7 @@
 XNFP D1P CMS VSS VSS sg13_lv_nmos w=240u l=4u ng=24            ; about 100 uA near weak inversion, so VDSAT stays low at fast_hot
 XNFN D1N CMS VSS VSS sg13_lv_nmos w=240u l=4u ng=24              ; as XNFP
 XRCS CMC CMS VSS rppd w=0.5u l=1925u                           ; 1 MOhm
-XCCS CMS VSS cap_cmim w=52u l=52u                              ; 4 pF beside both gates, a lag near 20 kHz
+XCCS CMS VSS cap_cmim w=52u l=52u                              ; 4 pF beside the 13 to 17 pF of both gates, a lag near 8 kHz
 
 * start-up precharge of the slow path from a replica, for about 7 us after power-down ends
 XPFR CMR VBP VDD VDD sg13_lv_pmos w=40u l=1u ng=4              ; 10 uA copy
