@@ -16,9 +16,9 @@ XNFD FAST VBN SFD VSS sg13_lv_nmos w=1u l=8u                   ; 0.25 uA once th
 XNFS SFD PDB VSS VSS sg13_lv_nmos w=1u l=0.13u                 ; stacked off switch against leakage from FAST in power-down
 XCFD VDD FAST cap_cmim w=45u l=45u                             ; 3 pF to VDD, so FAST also rises with the supply when power comes up with PD low
 XIFN FB FAST VSS VSS sg13_lv_nmos w=0.5u l=0.13u               ; FAST crosses the inverter's threshold near VDD/2 after about 7 us
-XIFP FB FAST VDD VDD sg13_lv_pmos w=1u l=0.13u
+XIFP FB FAST VDD VDD sg13_lv_pmos w=1u l=0.13u                 ; twice the NMOS width for a mid-supply threshold
 XIGN GO FB VSS VSS sg13_lv_nmos w=0.5u l=0.13u                 ; full-rail gate for the switch
-XIGP GO FB VDD VDD sg13_lv_pmos w=1u l=0.13u
+XIGP GO FB VDD VDD sg13_lv_pmos w=1u l=0.13u                   ; as XIFP
 
 * folding sinks, fast part of the CM control
 XNCP D1P CMC VSS VSS sg13_lv_nmos w=6u l=2u                    ; 5% of the folding current, so the CM loop crosses over below the differential one

@@ -4,43 +4,43 @@
 * PMOS pair, four units a side for the common-centroid array
 XTAIL TAIL VBP VDD VDD sg13_lv_pmos w=360u l=1u ng=36          ; 90 uA, 9 VBP units
 XP1A D1P GP TAIL VDD sg13_lv_pmos w=80u l=1u ng=8              ; 45 uA a side, 320 um2 a side halves the flicker of the 160 um2 first cut
-XP1B D1P GP TAIL VDD sg13_lv_pmos w=80u l=1u ng=8
-XP1C D1P GP TAIL VDD sg13_lv_pmos w=80u l=1u ng=8
-XP1D D1P GP TAIL VDD sg13_lv_pmos w=80u l=1u ng=8
+XP1B D1P GP TAIL VDD sg13_lv_pmos w=80u l=1u ng=8              ; unit as XP1A
+XP1C D1P GP TAIL VDD sg13_lv_pmos w=80u l=1u ng=8              ; unit as XP1A
+XP1D D1P GP TAIL VDD sg13_lv_pmos w=80u l=1u ng=8              ; unit as XP1A
 XP2A D1N GN TAIL VDD sg13_lv_pmos w=80u l=1u ng=8              ; as XP1A
-XP2B D1N GN TAIL VDD sg13_lv_pmos w=80u l=1u ng=8
-XP2C D1N GN TAIL VDD sg13_lv_pmos w=80u l=1u ng=8
-XP2D D1N GN TAIL VDD sg13_lv_pmos w=80u l=1u ng=8
+XP2B D1N GN TAIL VDD sg13_lv_pmos w=80u l=1u ng=8              ; unit as XP2A
+XP2C D1N GN TAIL VDD sg13_lv_pmos w=80u l=1u ng=8              ; unit as XP2A
+XP2D D1N GN TAIL VDD sg13_lv_pmos w=80u l=1u ng=8              ; unit as XP2A
 
 * shift resistors, 2 kOhm in four 500 Ohm segments
 XRSP1 SUMP RSP1 VSS rppd w=15u l=28.6u                         ; 1720 um2 a side for 0.05% matching
-XRSP2 RSP1 RSP2 VSS rppd w=15u l=28.6u
-XRSP3 RSP2 RSP3 VSS rppd w=15u l=28.6u
-XRSP4 RSP3 GP VSS rppd w=15u l=28.6u
+XRSP2 RSP1 RSP2 VSS rppd w=15u l=28.6u                         ; segment as XRSP1
+XRSP3 RSP2 RSP3 VSS rppd w=15u l=28.6u                         ; segment as XRSP1
+XRSP4 RSP3 GP VSS rppd w=15u l=28.6u                           ; segment as XRSP1
 XRSN1 SUMN RSN1 VSS rppd w=15u l=28.6u                         ; as XRSP1
-XRSN2 RSN1 RSN2 VSS rppd w=15u l=28.6u
-XRSN3 RSN2 RSN3 VSS rppd w=15u l=28.6u
-XRSN4 RSN3 GN VSS rppd w=15u l=28.6u
+XRSN2 RSN1 RSN2 VSS rppd w=15u l=28.6u                         ; segment as XRSN1
+XRSN3 RSN2 RSN3 VSS rppd w=15u l=28.6u                         ; segment as XRSN1
+XRSN4 RSN3 GN VSS rppd w=15u l=28.6u                           ; segment as XRSN1
 
 * controlled sinks, four units a side
 XMSPA GP CTL SDP VSS sg13_lv_nmos w=288u l=3.5u ng=16           ; 260 uA at tt and cm 1, 4000 um2 a side for flicker and offset
-XMSPB GP CTL SDP VSS sg13_lv_nmos w=288u l=3.5u ng=16
-XMSPC GP CTL SDP VSS sg13_lv_nmos w=288u l=3.5u ng=16
-XMSPD GP CTL SDP VSS sg13_lv_nmos w=288u l=3.5u ng=16
+XMSPB GP CTL SDP VSS sg13_lv_nmos w=288u l=3.5u ng=16          ; unit as XMSPA
+XMSPC GP CTL SDP VSS sg13_lv_nmos w=288u l=3.5u ng=16          ; unit as XMSPA
+XMSPD GP CTL SDP VSS sg13_lv_nmos w=288u l=3.5u ng=16          ; unit as XMSPA
 XMSNA GN CTL SDN VSS sg13_lv_nmos w=288u l=3.5u ng=16           ; as XMSPA
-XMSNB GN CTL SDN VSS sg13_lv_nmos w=288u l=3.5u ng=16
-XMSNC GN CTL SDN VSS sg13_lv_nmos w=288u l=3.5u ng=16
-XMSND GN CTL SDN VSS sg13_lv_nmos w=288u l=3.5u ng=16
+XMSNB GN CTL SDN VSS sg13_lv_nmos w=288u l=3.5u ng=16          ; unit as XMSNA
+XMSNC GN CTL SDN VSS sg13_lv_nmos w=288u l=3.5u ng=16          ; unit as XMSNA
+XMSND GN CTL SDN VSS sg13_lv_nmos w=288u l=3.5u ng=16          ; unit as XMSNA
 
 * sink degeneration, 733 Ohm in four segments
 XRDP1 SDP RDP1 VSS rppd w=36u l=25.1u                          ; 0.19 V at 260 uA, as much as the sink headroom allows at fast_hot
-XRDP2 RDP1 RDP2 VSS rppd w=36u l=25.1u
-XRDP3 RDP2 RDP3 VSS rppd w=36u l=25.1u
-XRDP4 RDP3 SWP VSS rppd w=36u l=25.1u
+XRDP2 RDP1 RDP2 VSS rppd w=36u l=25.1u                         ; segment as XRDP1
+XRDP3 RDP2 RDP3 VSS rppd w=36u l=25.1u                         ; segment as XRDP1
+XRDP4 RDP3 SWP VSS rppd w=36u l=25.1u                          ; segment as XRDP1
 XRDN1 SDN RDN1 VSS rppd w=36u l=25.1u                          ; as XRDP1
-XRDN2 RDN1 RDN2 VSS rppd w=36u l=25.1u
-XRDN3 RDN2 RDN3 VSS rppd w=36u l=25.1u
-XRDN4 RDN3 SWN VSS rppd w=36u l=25.1u
+XRDN2 RDN1 RDN2 VSS rppd w=36u l=25.1u                         ; segment as XRDN1
+XRDN3 RDN2 RDN3 VSS rppd w=36u l=25.1u                         ; segment as XRDN1
+XRDN4 RDN3 SWN VSS rppd w=36u l=25.1u                          ; segment as XRDN1
 XSWP SWP PDB VSS VSS sg13_lv_nmos w=120u l=0.13u ng=12         ; stacks the sink off in power-down, where it leaked 20 uA into the pins at fast_hot
 XSWN SWN PDB VSS VSS sg13_lv_nmos w=120u l=0.13u ng=12           ; as XSWP
 

@@ -7,7 +7,8 @@ rppd shift resistor on each side, which holds the pair gates at a fixed VREF of 
 common mode moves from 0 V to VDD, and leaves the differential signal unchanged. The technique is that of
 Duque-Carrillo et al., "1-V Rail-to-Rail Operational Amplifiers in Standard CMOS Technology", Section III.
 As in that paper's conceptual adapter, the signal sources carry the shift current: each input pin takes
-from about -113 uA at source CM 0 to 191 uA at source CM VDD (tt), equal on both sides.
+-113 uA at source CM 0 and 191 uA at source CM VDD at tt, and from -125 to 230 uA at fast_hot, equal on
+both sides (dc bench of the CI run below, extracted core).
 
 ```
           Rs 1k         Rin             Rsh
@@ -40,40 +41,52 @@ that the reviews of the plan found, with the run that covers each.
 
 ## Results
 
-Every figure below comes from the schematic (no layout is extracted yet), from the last `make test` run of
-2026-12-24 with signoff 1.6c at the corners tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, rppd and MIM
-high) and fast_hot (ff, 1.32 V, 105 C, rppd and MIM low), cm being the source common mode as a fraction
-of VDD. The offset and CMRR rows are 30 fixed-seed mismatch samples at tt. The verdict of that run was
-SIGNOFF OPEN: the rows that miss (noise, start-up and power-down supply current at fast_hot) and the
-model rows that are not built yet are listed, with their reasons, in signoff/pending.
+The figures below are those of one CI run of 2026-12-25: `.ci/run` in a fresh clone of main with an empty
+HOME, which ends in `signoff run` on both configurations (signoff 1.6c). The corners are tt (1.2 V, 27 C),
+slow_cold (ss, 1.08 V, -40 C, rppd and MIM high) and fast_hot (ff, 1.32 V, 105 C, rppd and MIM low), and
+cm is the source common mode as a fraction of VDD. The offset and CMRR rows are 30 fixed-seed mismatch
+samples at tt. In every row the input stage haarfa_input is simulated from its extracted layout
+(capacitance only), and the other blocks from their schematics with estimated wire loads, which is why
+signoff's status reads "on the schematic". The verdict of signoff/haarfa.toml was SIGNOFF OPEN: the only
+row that fails is the model's, which is not built yet and is listed in signoff/pending. The last four rows
+are the project's own.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Closed-loop differential gain at typical, 1 kOhm sources included | at least 1.99, at most 2.01 | 1.9933 | V/V | tt cm=0 | 1.9933 | 1.994 | met on the schematic |
-| Closed-loop differential gain at every corner, 1 kOhm sources included | at least 1.9, at most 2.1 | 1.9162 | V/V | fast_hot cm=0 | 1.9162 | 2.0629 | met on the schematic |
-| 0.1% settling of a 0.8 Vppd output step | at most 250 | 212.47 | ns | slow_cold cm=0.5 | 170.22 | 212.47 | met on the schematic |
-| Input offset sigma, source common mode 0 V | at most 2 | 1.3086 | mV | tt, sigma of 30 samples | 1.3086 | 1.3086 | met on the schematic |
-| Input offset sigma, source common mode VDD/2 | at most 2 | 1.4079 | mV | tt, sigma of 30 samples | 1.4079 | 1.4079 | met on the schematic |
-| Input offset sigma, source common mode VDD | at most 3.5 | 1.7645 | mV | tt, sigma of 30 samples | 1.7645 | 1.7645 | met on the schematic |
-| Input offset sigma at VDD/2, stretch | at most 1 | 1.4079 | mV | tt, sigma of 30 samples | 1.4079 | 1.4079 | missed on the schematic (stretch) |
-| DC CMRR, source common mode 0 V to VDD, each of 30 samples | at least 48 | 53.031 | dB | tt sample 28 | 53.031 | 83.322 | met on the schematic |
-| Closed-loop gain change, peak to peak, source common mode 0 V to VDD | at most 0.3 | 0.18298 | % | fast_hot | 0.014774 | 0.18298 | met on the schematic |
-| Phase margin of the differential loop | at least 50 | 58.891 | deg | slow_cold cm=0 | 58.891 | 68.099 | met on the schematic |
-| Phase margin of the input common-mode adapter loop, 1 kOhm sources | at least 50 | 64.48 | deg | slow_cold cm=0.5 | 64.48 | 85.167 | met on the schematic |
-| Phase margin of the output common-mode loop | at least 50 | 50.694 | deg | fast_hot cm=0 | 50.694 | 55.05 | met on the schematic |
-| Working point reached after power-down is released, no stuck state | at least 1 | 0 |  | fast_hot cm=0 | 0 | 1 | missed on the schematic |
-| Input noise at 100 kHz, source common mode VDD, 1 kOhm sources included | at most 60 | 82.829 | nV/rtHz | tt cm=1 | 82.829 | 82.829 | missed on the schematic |
-| Supply current at 1.2 V, 27 C, source common mode VDD | at most 2 | 1.4483 | mA | tt cm=1 | 1.4483 | 1.4483 | met on the schematic |
+| Closed-loop differential gain at typical, 1 kOhm sources included | at least 1.99, at most 2.01 | 1.9943 | V/V | tt cm=0 | 1.9943 | 1.9951 | met on the schematic |
+| Closed-loop differential gain at every corner, 1 kOhm sources included | at least 1.9, at most 2.1 | 1.9158 | V/V | fast_hot cm=0 | 1.9158 | 2.064 | met on the schematic |
+| 0.1% settling of a 0.8 Vppd output step | at most 250 | 225.19 | ns | fast_hot cm=0 | 180.75 | 225.19 | met on the schematic |
+| Input offset sigma, source common mode 0 V | at most 2 | 0.78405 | mV | tt, sigma of 30 samples | 0.78405 | 0.78405 | met on the schematic |
+| Input offset sigma, source common mode VDD/2 | at most 2 | 0.97425 | mV | tt, sigma of 30 samples | 0.97425 | 0.97425 | met on the schematic |
+| Input offset sigma, source common mode VDD | at most 3.5 | 1.288 | mV | tt, sigma of 30 samples | 1.288 | 1.288 | met on the schematic |
+| Input offset sigma at VDD/2, stretch | at most 1 | 0.97425 | mV | tt, sigma of 30 samples | 0.97425 | 0.97425 | met on the schematic (stretch) |
+| DC CMRR, source common mode 0 V to VDD, each of 30 samples | at least 48 | 53.21 | dB | tt sample 28 | 53.21 | 82.599 | met on the schematic |
+| Closed-loop gain change, peak to peak, source common mode 0 V to VDD | at most 0.3 | 0.21725 | % | fast_hot | 0.018923 | 0.21725 | met on the schematic |
+| Phase margin of the differential loop | at least 50 | 53.674 | deg | fast_hot cm=0 | 53.674 | 60.441 | met on the schematic |
+| Phase margin of the input common-mode adapter loop, 1 kOhm sources | at least 50 | 56.491 | deg | slow_cold cm=1 | 56.491 | 83.279 | met on the schematic |
+| Phase margin of the output common-mode loop | at least 50 | 61.382 | deg | tt cm=0 | 61.382 | 64.58 | met on the schematic |
+| Working point reached after power-down is released, no stuck state | at least 1 | 1 |  | tt cm=0 | 1 | 1 | met on the schematic |
+| Input noise at 100 kHz, source common mode VDD, 1 kOhm sources included | at most 60 | 45.438 | nV/rtHz | tt cm=1 | 45.438 | 45.438 | met on the schematic |
+| Supply current at 1.2 V, 27 C, source common mode VDD | at most 2 | 0.98357 | mA | tt cm=1 | 0.98357 | 0.98357 | met on the schematic |
 | Model against transistors, 0.1% settling time | at most 15 |  | % |  |  |  | not measured |
 | THD, 1.6 Vppd at 10 kHz, source common mode swept rail to rail, model | at most -70 |  | dBc |  |  |  | not measured (stretch) |
-| Supply current with PD high | at most 1 | 3.0665 | uA | fast_hot cm=0 | 0.00055271 | 3.0665 | missed on the schematic |
-| Current into either input pin with PD high | at most 1 | 0.88226 | uA | fast_hot cm=1 | 0.00012269 | 0.88226 | met on the schematic |
-| Start-up from power-down at tt and slow_cold | at least 1 | 1 |  | tt cm=0 | 1 | 1 | met on the schematic |
-| Supply current with PD high at tt and slow_cold | at most 1 | 0.049039 | uA | tt cm=0 | 0.00055271 | 0.049039 | met on the schematic |
+| Supply current with PD high | at most 1 | 0.89381 | uA | fast_hot cm=0 | 9.3536e-05 | 0.89381 | met on the schematic |
+| Current into either input pin with PD high | at most 1 | 0.86381 | uA | fast_hot cm=1 | 1.3053e-06 | 0.86381 | met on the schematic |
+| Output common mode against VDD/2, worst over the source common-mode sweep | at most 10 | 5.2497 | mV | slow_cold | 0.48129 | 5.2497 | met on the schematic |
+| VDS - VDSAT of the adapter sinks, source common mode 0 V | at least 30 | 208.43 | mV | fast_hot | 208.43 | 270.8 | met on the schematic |
+| VDS - VDSAT of the adapter sinks, source common mode VDD | at least 30 | 38.617 | mV | fast_hot | 38.617 | 119.73 | met on the schematic |
+| Least adapter sink current, source common mode 0 V | at least 20 | 24.977 | uA | slow_cold | 24.977 | 50.361 | met on the schematic |
 
-The noise bench prints each device's share. At tt and cm 1 the sink degeneration resistors (31 nV/rtHz
-each), the top sources (28 each) and the folding PMOS loads (23 each) lead. The last three rows are the
-project's own, from the power-down case of the design review.
+The drawn core alone (signoff/haarfa_input.toml) passed DRC with no error, matched in LVS, and the extracted
+core's own offset row read as below, with SIGNOFF PASS. The layout is 520 x 388 um (0.20 mm2), a first
+placement in rows that leaves much of that area empty.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Offset sigma of the input stage alone (adapter and PMOS pair, drawn and extracted), referred to the source through the gain network's noise gain of 1.5; half the 2 mV budget's variance | at most 1.41 | 0.73822 | mV | tt cm=0.5, sigma of 30 samples | 0.51111 | 0.73822 | met |
+
+The same run's noise bench printed 38.3 nV/rtHz at cm 0 and 43.7 at cm 0.5, which no row judges. The six
+corner crossings are in doc/crossings.md, from `make crossings`.
 
 ## Using it
 
