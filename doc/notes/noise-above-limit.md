@@ -13,4 +13,4 @@ Fix, in steps, each read with `signoff sim signoff/haarfa.toml noise --corner tt
 | Rsh 2 kOhm, sink degeneration 0.19 V, Ie 90 uA degenerated 0.4 V, pair 4 x 80/1 um at 45 uA a side, folding loads 240/2 um degenerated 0.1 V, CM part of the folding sinks 60/2 um | 46.0 |
 | Whole folding current under the CM loop, folding sinks 240/4 um | 45.4 |
 
-With the core extracted the bench reads 45.4 nV/rtHz at cm 1, 43.8 at cm 0.5 and 38.4 at cm 0 (the last two from the schematic core).
+With the core extracted, the CI run of 2026-12-25 reads 45.4 nV/rtHz at cm 1, 43.7 at cm 0.5 and 38.3 at cm 0.
