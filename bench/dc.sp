@@ -78,24 +78,14 @@ let gain_var_pct = 100 * (maximum(g) - minimum(g)) / mean(g)
 print cmrr_db gain_var_pct
 
 * sink current and headroom, output common mode and pin current at the common-mode ends
-let isp = i(vidp)
-let isn = i(vidn)
-let hsp = v(mdp) - v(msp) - @n.xmsp.nsg13_lv_nmos[vdss]
-let hsn = v(mdn) - v(msn) - @n.xmsn.nsg13_lv_nmos[vdss]
-let ocm = (v(outp) + v(outn)) / 2 - v(vdd) / 2
-setplot dc2
-let isp = i(vidp)
-let isn = i(vidn)
-let hsp = v(mdp) - v(msp) - @n.xmsp.nsg13_lv_nmos[vdss]
-let hsn = v(mdn) - v(msn) - @n.xmsn.nsg13_lv_nmos[vdss]
-let ocm = (v(outp) + v(outn)) / 2 - v(vdd) / 2
-setplot dc1
-let isp = i(vidp)
-let isn = i(vidn)
-let hsp = v(mdp) - v(msp) - @n.xmsp.nsg13_lv_nmos[vdss]
-let hsn = v(mdn) - v(msn) - @n.xmsn.nsg13_lv_nmos[vdss]
-let ocm = (v(outp) + v(outn)) / 2 - v(vdd) / 2
-setplot dc3
+foreach sweep dc1 dc2 dc3
+setplot $sweep
+  let isp = i(vidp)
+  let isn = i(vidn)
+  let hsp = v(mdp) - v(msp) - @n.xmsp.nsg13_lv_nmos[vdss]
+  let hsn = v(mdn) - v(msn) - @n.xmsn.nsg13_lv_nmos[vdss]
+  let ocm = (v(outp) + v(outn)) / 2 - v(vdd) / 2
+end
 let e = length(v(outp)) - 1
 let isink_cm0_ua = 1e6 * min(min(min(min(min(dc1.isp[0], dc1.isn[0]), dc2.isp[0]), dc2.isn[0]), dc3.isp[0]), dc3.isn[0])
 let isink_vdd_ua = 1e6 * min(min(min(min(min(dc1.isp[e], dc1.isn[e]), dc2.isp[e]), dc2.isn[e]), dc3.isp[e]), dc3.isn[e])

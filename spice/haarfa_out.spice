@@ -3,7 +3,7 @@
 
 * driver and load
 XMN OUT IN VSS VSS sg13_lv_nmos w=20u l=1u ng=4                 ; strong inversion, holds O1 near 0.5 V so the folding cascodes stay saturated
-XMP OUT VBP SMP VDD sg13_lv_pmos w=1000u l=1u ng=100            ; 250 uA, 25 VBP units, covers the network's 100 uA
+XMP OUT VBP SMP VDD sg13_lv_pmos w=1000u l=1u ng=100            ; 25 VBP units, about 210 uA behind XMPS, covers the network's 100 uA
 XMPS SMP PDN VDD VDD sg13_lv_pmos w=200u l=0.5u ng=20            ; stacked off switch, long enough that it leaks little itself at 105 C
 
 * power-down
