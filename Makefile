@@ -6,7 +6,7 @@ LAYOUTS := build/layout/haarfa_input.gds
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := step dc loops startup noise supply
 
-.PHONY: all typical test unit layout pictures signoff crossings review clean
+.PHONY: all typical test unit layout pictures plots signoff crossings review model-fault clean
 
 all: typical
 
@@ -25,10 +25,22 @@ crossings: layout
 	cat build/signoff/haarfa_crossings.sim.$(subst $(eval) ,+,$(CROSSING_BENCHES))/spec/table.md; exit $$status
 
 # review runs of the design review, outside CI: the pair-gate pole with the pair's operating point (schematic),
-# and the dc samples with mismatch on the sinks and their resistors only
+# the gain network's resistors for the datasheet's gain-error budget, and the dc samples with mismatch on the
+# sinks and their resistors only
 review: layout
 	$(SIGNOFF) sim signoff/crossings/haarfa_crossings.toml gate_pole --corner tt,slow_cold,fast_hot --schematic --samples 0
+	$(SIGNOFF) sim signoff/crossings/haarfa_crossings.toml gain_network --corner tt,slow_cold,fast_hot --schematic --samples 0
 	$(PYTHON) review/sink_mismatch.py
+
+# the model bench on a copy of the tree with the planted halved-Cc fault, outside CI; its figures go by hand
+# into the README beside the product's. The simulation must miss pm_dm, so its failure is this target's success.
+FAULT_COPY := build/fault/halved_cc
+model-fault:
+	rm -rf $(FAULT_COPY) && mkdir -p $(FAULT_COPY)
+	git ls-files -z | xargs -0 cp --parents -t $(FAULT_COPY)
+	cd $(FAULT_COPY) && patch -p1 -i tests/faults/halved_cc.patch && $(MAKE) layout
+	cd $(FAULT_COPY) && if $(SIGNOFF) sim signoff/haarfa.toml model loops --corner tt --samples 0; then \
+		echo "pm_dm still met with the fault in place" >&2; exit 1; fi
 
 unit:
 	$(PYTHON) -m unittest discover -s tests -p 'test_*.py' -v
@@ -42,6 +54,11 @@ build/layout/%.gds: layout/%.py
 # the committed pictures, remade by hand after a layout change
 pictures: $(LAYOUTS)
 	@for gds in $(LAYOUTS); do $(KLAYOUT_PYTHON) layout/png.py $$gds layout/$$(basename $$gds .gds).png; done
+
+# the datasheet's plots from the runs of the last make test, with matplotlib in a venv of their own
+plots:
+	test -x build/venv/bin/python || ($(PYTHON) -m venv build/venv && build/venv/bin/pip install -q matplotlib numpy)
+	build/venv/bin/python doc/plots.py
 
 signoff: layout
 	@for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done

@@ -96,5 +96,9 @@ let ocm_err_mv = 1000 * max(maximum(dc1.ocm), -minimum(dc1.ocm))
 let iin_cm0_ua = -1e6 * dc1.i(vdp)[0]
 let iin_vdd_ua = -1e6 * dc1.i(vdp)[e]
 print ocm_err_mv iin_cm0_ua iin_vdd_ua
+
+* offset and pin current against the common mode, for the datasheet
+let iin_ua = -1e6 * dc1.i(vdp)
+wrdata dc_sweep.txt vos iin_ua
 .endc
 .end

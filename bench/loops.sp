@@ -112,5 +112,10 @@ let pm_dm_deg = 180 + phase_dm - 360 * floor((phase_dm + 360) / 360)
 let pm_adapter_deg = 180 + phase_ad - 360 * floor((phase_ad + 360) / 360)
 let pm_cm_deg = 180 + phase_cm - 360 * floor((phase_cm + 360) / 360)
 print pm_dm_deg pm_adapter_deg pm_cm_deg
+
+* loop gains for the model bench and the datasheet
+wrdata loops_dm.txt t_dm
+wrdata loops_adapter.txt t_ad
+wrdata loops_cm.txt t_cm
 .endc
 .end

@@ -32,6 +32,8 @@ print all > noise.txt
 op
 let half = v(vdd) / 2
 set half = $&half
+let full = v(vdd)
+set full = $&full
 alter vcm dc = 0
 noise v(outp, outn) VDP lin 1 100k 100k 1
 let vn = 1e9 * inoise_spectrum
@@ -42,5 +44,11 @@ let vn = 1e9 * inoise_spectrum
 set vnmid = $&vn
 echo "vn_cm0_nv = $vncm0"
 echo "vn_mid_nv = $vnmid"
+
+* spectrum at source CM VDD, for the datasheet
+alter vcm dc = $full
+noise v(outp, outn) VDP dec 10 100 100Meg
+* the fourth noise run of this deck, so its spectral plot is noise4
+wrdata noise_spectrum.txt noise4.inoise_spectrum
 .endc
 .end

@@ -42,5 +42,8 @@ meas tran t_rise when err_rise=band cross=last from=2.001u to=4u
 meas tran t_fall when err_fall=band cross=last from=4.001u to=6u
 let settle_ns = 1e9 * max(t_rise - 2.001u, t_fall - 4.001u)
 print settle_ns
+
+* waveform for the model bench and the datasheet
+wrdata step.txt vod
 .endc
 .end

@@ -1,0 +1,33 @@
+HAARFA model block run, first-stage current into the folding outputs against the pair's differential input
+.include ../spice/haarfa.spice
+.param vdd=1.2 sum_cm=0.5 o1_cm=0.47 cmc=0.27
+
+* supply, bias and power-down
+VDD vdd 0 {vdd}
+VPD pd 0 0
+IBIAS 0 ibias 10u
+XBIAS vdd 0 ibias pd vbn vbp vbnc vbpc pdn pdb haarfa_bias
+
+* summing nodes at their working common mode, VD across them; the adapter closes through its own sinks
+VSCM scm 0 {sum_cm}
+VD vd 0 0
+ESP sump scm vd 0 0.5
+ESN sumn scm vd 0 -0.5
+XIN vdd 0 sump sumn gp gn d1p d1n ctl ctl vbn vbp pdn pdb haarfa_input
+
+* folding stage with its outputs and CM control held at the working point
+XFOLD vdd 0 d1p d1n o1p o1n cmc vbn vbp vbnc vbpc pdb haarfa_fold
+VO1P o1p 0 {o1_cm}
+VO1N o1n 0 {o1_cm}
+VCMC cmc 0 {cmc}
+
+.option rshunt=1e10
+.nodeset v(d1p)=0.22 v(d1n)=0.22 v(gp)=0.38 v(gn)=0.38 v(ctl)=0.25
+
+.control
+save i(vo1p) i(vo1n) v(vd)
+dc vd -0.4 0.4 0.004
+let id = i(vo1p) - i(vo1n)
+wrdata model_stage.txt id
+.endc
+.end

@@ -39,17 +39,39 @@ folding current follows CMC, while above a few hundred kHz only the fast path, a
 doc/notes/ holds a short note on each design failure met on the way, and doc/design_review.rst the faults
 that the reviews of the plan found, with the run that covers each.
 
+## Model
+
+model/haarfa.sv is a real-number SystemVerilog model of the whole amplifier, from the bridge's source
+voltages behind 1 kOhm to the two outputs. Its differential path is the gain network, the pair-gate pole,
+the pair's tanh, a Miller integrator whose leak carries the output stage's swing, and the Miller zero. The
+adapter holds the gate common mode with its own loop bandwidth over the source-CM range that the block runs
+find, and the output CM loop holds the outputs near VDD/2. The command bench `model` (bench/model.py) makes
+its parameters at each corner from four block runs of the circuit that signoff hands it:
+
+| Block run | Deck | Parameters |
+|---|---|---|
+| Static transfer | bench/model_range.sp | closed-loop gain, offset, gate CM and output CM against source CM (-0.25 to 1.25 of VDD), output swing |
+| First stage | bench/model_stage.sp | pair transconductance and its limiting current, into the folding outputs |
+| Loop gains | bench/loops.sp | DC loop gain, two poles and a zero of the differential loop, crossovers of the adapter and CM loops, at cm 0, 0.5 and 1 |
+| Transistor step | bench/step.sp | the 0.1% settling time that the model is held to, at cm 0, 0.5 and 1 |
+
+It writes the parameters into its run folder, compiles the model with Icarus (fixed steps of 50 ps for the
+step and 1 ns for the long record, timescale 1 ns / 1 ps), and runs the self-checking testbench
+model/haarfa_tb.sv, which stops on any unknown or non-finite output. The worst settling error over the
+three source CMs is model.settle_error_pct. The same bench runs a 1 ms record of 1.6 Vppd at 10 kHz while
+the source CM goes from 0 to VDD and back, and prints its THD.
+
 ## Results
 
-The figures below are those of one CI run of 2026-12-25: `.ci/run` in a fresh clone of main with an empty
-HOME, which ends in `signoff run` on both configurations (signoff 1.6c). The corners are tt (1.2 V, 27 C),
-slow_cold (ss, 1.08 V, -40 C, rppd and MIM high) and fast_hot (ff, 1.32 V, 105 C, rppd and MIM low), and
-cm is the source common mode as a fraction of VDD. The offset and CMRR rows are 30 fixed-seed mismatch
-samples at tt. In every row the input stage haarfa_input is simulated from its extracted layout
-(capacitance only), and the other blocks from their schematics with estimated wire loads, which is why
-signoff's status reads "on the schematic". The verdict of signoff/haarfa.toml was SIGNOFF OPEN: the only
-row that fails is the model's, which is not built yet and is listed in signoff/pending. The last four rows
-are the project's own.
+The figures below are those of one CI run of 2026-12-25: `make test` on main, which ends in `signoff run`
+on both configurations (signoff 1.6c). The corners are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C,
+rppd and MIM high) and fast_hot (ff, 1.32 V, 105 C, rppd and MIM low), and cm is the source common mode as
+a fraction of VDD. The offset and CMRR rows are 30 fixed-seed mismatch samples at tt. In every row the
+input stage haarfa_input is simulated from its extracted layout (capacitance only), and the other blocks
+from their schematics with estimated wire loads, which is why signoff's status reads "on the schematic".
+The model rows compare the model with the transistors of that same circuit (model_settle) or come from
+the model alone (thd). The verdict of signoff/haarfa.toml was SIGNOFF PASS, and signoff/pending holds no
+row. The last six rows are the project's own.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -68,8 +90,8 @@ are the project's own.
 | Working point reached after power-down is released, no stuck state | at least 1 | 1 |  | tt cm=0 | 1 | 1 | met on the schematic |
 | Input noise at 100 kHz, source common mode VDD, 1 kOhm sources included | at most 60 | 45.438 | nV/rtHz | tt cm=1 | 45.438 | 45.438 | met on the schematic |
 | Supply current at 1.2 V, 27 C, source common mode VDD | at most 2 | 0.98357 | mA | tt cm=1 | 0.98357 | 0.98357 | met on the schematic |
-| Model against transistors, 0.1% settling time | at most 15 |  | % |  |  |  | not measured |
-| THD, 1.6 Vppd at 10 kHz, source common mode swept rail to rail, model | at most -70 |  | dBc |  |  |  | not measured (stretch) |
+| Model against transistors, 0.1% settling time | at most 15 | 2.2321 | % | slow_cold | 0.66697 | 2.2321 | met on the schematic |
+| THD, 1.6 Vppd at 10 kHz, source common mode swept rail to rail, model | at most -70 | -71.994 | dBc | fast_hot | -81.168 | -71.994 | met on the schematic (stretch) |
 | Supply current with PD high | at most 1 | 0.89381 | uA | fast_hot cm=0 | 9.3536e-05 | 0.89381 | met on the schematic |
 | Current into either input pin with PD high | at most 1 | 0.86381 | uA | fast_hot cm=1 | 1.3053e-06 | 0.86381 | met on the schematic |
 | Output common mode against VDD/2, worst over the source common-mode sweep | at most 10 | 5.2497 | mV | slow_cold | 0.48129 | 5.2497 | met on the schematic |
@@ -88,10 +110,38 @@ placement in rows that leaves much of that area empty.
 The same run's noise bench printed 38.3 nV/rtHz at cm 0 and 43.7 at cm 0.5, which no row judges. The six
 corner crossings are in doc/crossings.md, from `make crossings`.
 
+doc/datasheet.md sets these figures out per parameter, with the model's parameters, the error budget of
+offset, CMRR and gain, the input-pin current, the power-down currents and the area.
+
+## Planted faults
+
+Each planted fault is a patch in tests/faults/ that signoff applies to a copy, and each must make its row
+fail. tests/faults/make_patches.py writes the patches from the current sources.
+
+| Fault | Patch | Caught by | In the CI run |
+|---|---|---|---|
+| adapter_inputs_swapped | the error amplifier's inputs and VREF exchanged in haarfa_input, schematic and layout | function_tt | gain -0.055 at tt, cm 1 |
+| halved_cc | Cc of both output stages drawn at half its area (2.35 pF) | pm_dm | 32.6 deg at fast_hot, cm 0; every run below 50 |
+| pair_device_crossed | one pair device of the core's array drawn on the other side | LVS of haarfa_input | no match |
+
+The halved Cc also moves the model's settling time. `make model-fault` runs the model bench at tt on a copy
+with the patch applied (run of 2026-12-25, extracted core):
+
+| Settling at tt, model / transistors | cm 0 | cm 0.5 | cm 1 |
+|---|---|---|---|
+| Product | 215.1 / 218.2 ns | 180.3 / 180.9 ns | 181.0 / 181.6 ns |
+| halved_cc | 259.7 / 257.3 ns | 224.1 / 222.1 ns | 222.4 / 221.1 ns |
+
+The same run of the faulty copy gave pm_dm of 34.3 to 39.0 degrees at tt, and the model still agreed with
+the transistors within 0.91%.
+
+HAARFA has no synthesised logic: PD is a static level decoded by transistor inverters, so the project has
+no logic bench, no OpenROAD flow and no logic fault.
+
 ## Using it
 
-Two commands, from the project's root on a machine with ngspice 45, KLayout with its Python module, Magic,
-Netgen, the IHP SG13G2 kit under PDK_ROOT and `signoff` on the PATH:
+Two commands, from the project's root on a machine with ngspice 45, Icarus Verilog, KLayout with its Python
+module, Magic, Netgen, the IHP SG13G2 kit under PDK_ROOT and `signoff` on the PATH:
 
 | Command | What it does |
 |---|---|
@@ -112,18 +162,14 @@ Longer runs, outside CI:
 | Command | What it does |
 |---|---|
 | `make crossings` | step, dc, loops and startup at the six corner crossings that the ranges allow; results in doc/crossings.md |
-| `make review` | The design review's runs: the pair-gate pole with the pair's operating point, and the dc samples with mismatch on the sinks only |
+| `make review` | The design review's runs: the pair-gate pole with the pair's operating point, the gain network's resistors, and the dc samples with mismatch on the sinks only |
+| `make model-fault` | The model bench and the loop gains at tt on a copy with the halved-Cc fault; succeeds when pm_dm misses |
 | `make pictures` | Redraws layout/haarfa_input.png from the layout script |
+| `make plots` | Redraws the datasheet's plots in doc/ from the runs of the last `make test` (matplotlib in build/venv) |
 
 ## Pins
 
-| Pin | Direction | Function |
-|---|---|---|
-| VDD, VSS | supply | 1.2 V analog supply (1.08 to 1.32 V) and ground |
-| INP, INN | input | Signal inputs, driven through 1 kOhm per side; OUTP - OUTN = 2 (INP - INN) |
-| OUTP, OUTN | output | Outputs to the ADC, common mode at VDD/2, 2 pF each |
-| IBIAS | input | 10 uA reference current into the chip, sunk by an NMOS diode |
-| PD | input | Power-down, active high, CMOS level |
+The pins and their electrical characteristics are in doc/datasheet.md.
 
 ## Files
 
@@ -131,11 +177,12 @@ Longer runs, outside CI:
 |---|---|
 | spice/ | One hand-written subcircuit a file: haarfa_bias, haarfa_input (adapter and PMOS pair), haarfa_fold, haarfa_out, haarfa_cmfb, haarfa_gain, and the top cell haarfa |
 | layout/ | haarfa_input.py, the klayout.db script that draws the core into build/layout/, and a picture of it |
-| bench/ | ngspice testbenches (step, dc, loops, startup, noise, supply, core, gate_pole) and the scripts that read two of them: noise_shares.py and startup_working.py |
+| bench/ | ngspice testbenches (step, dc, loops, startup, noise, supply, core, gate_pole, gain_network), the scripts that read two of them (noise_shares.py, startup_working.py), and the model bench: model.py, its measurements model_measure.py and its block decks model_range.sp and model_stage.sp |
+| model/ | haarfa.sv, the real-number model, and haarfa_tb.sv, its self-checking testbench |
 | signoff/ | haarfa.toml (the amplifier, with the core extracted) and haarfa_input.toml (the core alone), equal copies of the specification's locked limits, pending, and crossings/ for `make crossings` |
 | review/ | sink_mismatch.py, the run with mismatch on the sinks only |
-| tests/ | Known-answer tests of the measurement code on stand-in netlists (tests/cases/), and the planted faults (tests/faults/) |
-| doc/ | design_review.rst, crossings.md, and notes/ on each design failure met |
+| tests/ | Known-answer tests of the measurement code on stand-in netlists and of the model on a hand-written parameter set (tests/cases/), and the planted faults (tests/faults/) |
+| doc/ | datasheet.md with its plots (made by plots.py), design_review.rst, crossings.md, and notes/ on each design failure met |
 
 The benches feed the inputs through 1 kOhm per side with 2 ns edges, load each output with 2 pF, take
 IBIAS from its own source and set the source common mode as cm times VDD. The schematics of the blocks
