@@ -85,9 +85,9 @@ def static_tables(folder, env):
     _, (gain, vos_mv, gate_cm, sum_cm, out_cm, o1_cm, cmc) = columns(folder / "model_cm.txt")
     if len(gain) != CM_POINTS:
         raise BenchError(f"model_cm.txt holds {len(gain)} points, not {CM_POINTS}")
-    _, (outp, outn) = columns(folder / "model_vid.txt")
+    half_vid, (outp, outn) = columns(folder / "model_vid.txt")
     return {"gain": gain, "vos_mv": vos_mv, "gate_cm": gate_cm, "sum_cm": sum_cm, "out_cm": out_cm,
-            "o1_cm": o1_cm, "cmc": cmc, "vod": [p - n for p, n in zip(outp, outn)]}
+            "o1_cm": o1_cm, "cmc": cmc, "vid": [2 * v for v in half_vid], "vod": [p - n for p, n in zip(outp, outn)]}
 
 
 def at_cm(table, cm):
@@ -153,21 +153,28 @@ def adapter_range(tables):
 
 def output_stage(tables, t0):
     """w(vod): the output that a linear output stage would need for the same first-stage current, from the
-    incremental closed-loop gain of the static transfer at mid common mode."""
-    vod = tables["vod"]
+    incremental closed-loop gain of the static transfer at mid common mode. Returns w on a uniform vod grid."""
+    vod, vid = tables["vod"], tables["vid"]
     first, last = vod.index(min(vod)), vod.index(max(vod))
-    vod = vod[first:last + 1]
-    vid_step = 2 * 0.005
-    slope = [(vod[min(k + 1, len(vod) - 1)] - vod[max(k - 1, 0)]) / (vid_step * (min(k + 1, len(vod) - 1) - max(k - 1, 0)))
-             for k in range(len(vod))]
+    vod, vid = vod[first:last + 1], vid[first:last + 1]
+    if len(vod) < 5:
+        raise BenchError("the differential transfer does not rise")
+    slope = []
+    for k in range(len(vod)):
+        a, b = max(k - 1, 0), min(k + 1, len(vod) - 1)
+        slope.append((vod[b] - vod[a]) / (vid[b] - vid[a]))
     centre = min(range(len(vod)), key=lambda k: abs(vod[k]))
     ideal = slope[centre] * (1 + t0) / t0
+
+    # loop gain at each output, as a share of T0, floored so that the leak stays finite past the swing
     share = [max(s / (ideal - s) / t0, 1e-3) if s < ideal else 1.0 for s in slope]
     w = [0.0] * len(vod)
     for k in range(centre + 1, len(vod)):
         w[k] = w[k - 1] + (vod[k] - vod[k - 1]) * (1 / share[k] + 1 / share[k - 1]) / 2
     for k in range(centre - 1, -1, -1):
         w[k] = w[k + 1] + (vod[k] - vod[k + 1]) * (1 / share[k] + 1 / share[k + 1]) / 2
+    w = [x - w[centre] + vod[centre] for x in w]
+
     points = [(vod[0], w[0])]
     for v, x in zip(vod[1:], w[1:]):
         if v > points[-1][0] + 1e-6:

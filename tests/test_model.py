@@ -137,6 +137,38 @@ class AdapterRange(unittest.TestCase):
         self.assertAlmostEqual(high, 1.1, delta=1e-9)
 
 
+class OutputStage(unittest.TestCase):
+    def transfer(self, t0, low_share):
+        # closed loop of ideal gain 2 whose loop gain drops to low_share of t0 above |vod| = 0.5 V
+        vids = [-0.7 + 0.01 * k for k in range(141)]
+        vods = [0.0] * 141
+        for direction in (1, -1):
+            vod = 0.0
+            for k in range(70 + direction, 141 if direction > 0 else -1, direction):
+                share = 1.0 if abs(vod) < 0.5 else low_share
+                vod += direction * 0.01 * 2 * t0 * share / (1 + t0 * share)
+                vods[k] = vod
+        return {"vid": vids, "vod": vods}
+
+    def test_linear_stage_gives_w_equal_to_the_output(self):
+        grid, w = model.output_stage(self.transfer(700, 1.0), 700)
+        for v, x in zip(grid, w):
+            self.assertAlmostEqual(x, v, delta=2e-3)
+
+    def test_halved_loop_gain_doubles_the_slope_of_w(self):
+        grid, w = model.output_stage(self.transfer(700, 0.5), 700)
+        k0 = min(range(len(grid)), key=lambda k: abs(grid[k] - 0.8))
+        k1 = min(range(len(grid)), key=lambda k: abs(grid[k] - 1.0))
+        self.assertAlmostEqual((w[k1] - w[k0]) / (grid[k1] - grid[k0]), 2.0, delta=0.05)
+        k0 = min(range(len(grid)), key=lambda k: abs(grid[k] + 1.0))
+        k1 = min(range(len(grid)), key=lambda k: abs(grid[k] + 0.8))
+        self.assertAlmostEqual((w[k1] - w[k0]) / (grid[k1] - grid[k0]), 2.0, delta=0.05)
+
+    def test_flat_transfer_fails(self):
+        with self.assertRaises(model.BenchError):
+            model.output_stage({"vid": [0.0, 0.1, 0.2], "vod": [0.0, 0.0, 0.0]}, 700)
+
+
 class BlockRuns(unittest.TestCase):
     def test_deck_takes_this_runs_netlist_and_parameters(self):
         text = model.compose("bench/step.sp", {"cm": 0.25}, "/run/header.spice", "/run/cells.spice")
