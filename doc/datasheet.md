@@ -27,8 +27,8 @@ offset.
 
 ## Electrical characteristics
 
-Every figure below is from one CI run of 2026-12-25 (`make test`, signoff 1.6c, both configurations SIGNOFF
-PASS) unless the row says otherwise. "Extracted core" means the input stage haarfa_input simulated from its
+Every figure below is from one run of `make test` on 2026-12-25 (signoff 1.6c, both configurations SIGNOFF
+PASS), which `.ci/run` in a fresh clone repeated with the same tables, unless the text says otherwise. "Extracted core" means the input stage haarfa_input simulated from its
 extracted layout (capacitance only) and the other blocks from their schematics with estimated wire loads.
 "Model" means the real-number model, whose parameters the model bench takes from block runs of that same
 circuit at the same corner. Typical is tt with the source CM at VDD/2 where the row sweeps the CM, worst is
@@ -80,7 +80,7 @@ The model bench printed these settling times (0.1% of the 0.8 Vppd step, the wor
 
 The model bench fits the differential loop gain from 1 kHz to three times its crossover with
 T0 (1 + s/z) / ((1 + s/p1)(1 + s/p2)), and reads the first stage's current against the pair's differential
-input. These are its parameters at source CM VDD/2 in the CI run (a negative zero lies in the right
+input. These are its parameters at source CM VDD/2 in the make test run (a negative zero lies in the right
 half-plane). The slew rate is the first stage's limiting current over the equivalent Miller capacitance
 that the fit implies.
 
@@ -116,14 +116,14 @@ resistors), taken as the root of the difference of the squares.
 | Contribution, sigma at tt | cm 0 | cm 0.5 | cm 1 | Run |
 |---|---|---|---|---|
 | Adapter sinks and their resistors only | 0.33 mV | 0.51 mV | 0.61 mV | make review (schematic) |
-| Input stage alone, sinks included | 0.51 mV | 0.74 mV | not run | core row, CI run |
+| Input stage alone, sinks included | 0.51 mV | 0.74 mV | not run | core row, make test run |
 | Rest of the amplifier | 0.59 mV | 0.64 mV | not known | difference of the two rows |
-| Whole amplifier | 0.78 mV | 0.97 mV | 1.29 mV | dc, CI run |
+| Whole amplifier | 0.78 mV | 0.97 mV | 1.29 mV | dc, make test run |
 
 A further term is systematic and lies outside the amplifier: the input-pin current flows through each side's
 source resistance, so an imbalance dRs between the two sides adds dRs x Iin to the input offset. At tt this
 is 0.11 mV per ohm at source CM 0 V and 0.19 mV per ohm at VDD, and at fast_hot up to 0.23 mV per ohm
-(pin currents from the dc bench of the CI run). A bridge whose two output resistances differ by 5 ohm
+(pin currents from the dc bench of the make test run). A bridge whose two output resistances differ by 5 ohm
 thus adds up to about 1 mV at a source CM of VDD. The benches drive both sides through exactly 1 kOhm, so
 no row includes it.
 
@@ -153,7 +153,7 @@ printed Rin and Rf, and the model bench's fit gives the loop gain T0 at cm 0.5.
 | Ratio Rf / (1 kOhm + Rin) | 1.9984 | 2.0663 | 1.9260 | gain_network |
 | Finite loop gain, T0 / (1 + T0) | -0.137% | -0.094% | -0.270% | model bench fit |
 | Ratio times T0 / (1 + T0) | 1.9957 | 2.0644 | 1.9208 | from the two above |
-| Measured closed-loop gain | 1.9948 | 2.0638 | 1.9189 | step, CI run |
+| Measured closed-loop gain | 1.9948 | 2.0638 | 1.9189 | step, make test run |
 | Remainder, not run apart | -0.044% | -0.026% | -0.10% | difference |
 
 The spread over corners is almost all the rppd sheet resistance against the fixed source resistance
@@ -169,7 +169,7 @@ estimate from the kit's rppd matching (15 nm over the root of the area) gives 0.
 
 ## Input-pin current
 
-Current into each input pin at Vid 0, from the dc bench of the CI run (extracted core). Positive current
+Current into each input pin at Vid 0, from the dc bench of the make test run (extracted core). Positive current
 flows from the source into the pin.
 
 | Source CM | 0 V | VDD/4 | VDD/2 | 3 VDD/4 | VDD |
@@ -185,7 +185,7 @@ flows from the source into the pin.
 With PD high every bias line is off, the output stages' sources are switched off and O1 is pulled to VSS,
 so each output settles at the far source's voltage through Rf, Rin and Rs. The startup deck at tt, run
 once on 2026-12-25 with two extra measures of the outputs, read 0.01 mV at source CM 0 V and 1.19992 V at
-VDD. The startup bench of the CI run read these currents in the last microsecond before PD is released
+VDD. The startup bench of the make test run read these currents in the last microsecond before PD is released
 (extracted core).
 
 | Current with PD high | tt, cm 0 / 0.5 / 1 | slow_cold, worst | fast_hot, cm 0 / 0.5 / 1 |
@@ -197,7 +197,7 @@ VDD. The startup bench of the CI run read these currents in the last microsecond
 
 ![Noise spectrum](noise_spectrum.png)
 
-The noise bench of the CI run printed 45.4 nV/rtHz at 100 kHz with the source CM at VDD, 43.7 at VDD/2
+The noise bench of the make test run printed 45.4 nV/rtHz at 100 kHz with the source CM at VDD, 43.7 at VDD/2
 and 38.3 at 0 V (tt, extracted core, the 1 kOhm sources included). The largest shares are the eight
 degeneration resistors of the adapter sinks (10.5 nV/rtHz each), the two degeneration resistors of the
 extra currents Ie (8.9 each) and the folding sinks (8.8 each). The extracted core's devices carry
