@@ -62,7 +62,7 @@ that the row names. Mismatch rows are 30 fixed-seed samples at tt.
 | Least sink current, source CM 0 V | at least 20 uA | 37.5 uA | 25.0 uA | slow_cold | extracted core | dc |
 | Input stage alone, offset sigma at the source | at most 1.41 mV | 0.74 mV | 0.74 mV | tt, cm 0.5, 30 samples | extracted core alone | core |
 
-The last five rows before the core's are the project's own rows. The last row is the drawn core's own
+The six rows from the power-down supply current to the least sink current are the project's own rows. The last row is the drawn core's own
 configuration (signoff/haarfa_input.toml), with the same run's DRC (no error) and LVS (match). The thd
 figure is the model's alone: no transistor run of that record exists.
 
@@ -210,9 +210,9 @@ extraction's numbers, so the plot names them with their sizes.
 The THD is the model's: a 1 ms record of 1.6 Vppd at 10 kHz while the source CM goes from 0 V to VDD and
 back, harmonics 2 to 10. The model carries the first stage's tanh and the output stage's swing, which it
 takes from the closed-loop static transfer of the block run (the incremental gain falls as the output
-nears the rails), and the gain and offset against source CM from the same run. It does not carry the
-mismatch offset, the CM dependence of the loop gain's poles beyond cm 0, 0.5 and 1, or any distortion
-of the gain network.
+nears the rails), and the gain and offset against source CM from the same run. Between the loop runs at
+cm 0, 0.5 and 1 it interpolates the loop parameters linearly. It does not carry the mismatch offset or
+any distortion of the gain network.
 
 ## Area
 
