@@ -93,12 +93,12 @@ let sink_headroom_cm0_mv = 1000 * min(min(min(min(min(dc1.hsp[0], dc1.hsn[0]), d
 let sink_headroom_vdd_mv = 1000 * min(min(min(min(min(dc1.hsp[e], dc1.hsn[e]), dc2.hsp[e]), dc2.hsn[e]), dc3.hsp[e]), dc3.hsn[e])
 print isink_cm0_ua isink_vdd_ua sink_headroom_cm0_mv sink_headroom_vdd_mv
 let ocm_err_mv = 1000 * max(maximum(dc1.ocm), -minimum(dc1.ocm))
-let iin_cm0_ua = -1e6 * dc1.i(vdp)[0]
-let iin_vdd_ua = -1e6 * dc1.i(vdp)[e]
+let iin_ua = -1e6 * dc1.i(vdp)
+let iin_cm0_ua = iin_ua[0]
+let iin_vdd_ua = iin_ua[e]
 print ocm_err_mv iin_cm0_ua iin_vdd_ua
 
 * offset and pin current against the common mode, for the datasheet
-let iin_ua = -1e6 * dc1.i(vdp)
 wrdata dc_sweep.txt vos iin_ua
 .endc
 .end

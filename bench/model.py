@@ -67,8 +67,9 @@ def columns(path, every=2):
 
 
 def complex_columns(path):
-    rows = [line.split() for line in Path(path).read_text().splitlines() if line.strip()]
-    return [float(row[0]) for row in rows], [complex(float(row[1]), float(row[2])) for row in rows]
+    """Frequency and one complex vector of a wrdata file."""
+    freqs, (real, imaginary) = columns(path, every=1)
+    return freqs, [complex(x, y) for x, y in zip(real, imaginary)]
 
 
 def printed(log, name):
@@ -109,7 +110,7 @@ def first_stage(folder, env, tables, cm):
 
 
 def loops(folder, env, cm):
-    log = ngspice(folder, f"loops_cm{cm:g}", compose("bench/loops.sp", {"cm": cm}, *env),
+    ngspice(folder, f"loops_cm{cm:g}", compose("bench/loops.sp", {"cm": cm}, *env),
                   ["loops_dm.txt", "loops_adapter.txt", "loops_cm.txt"])
     freqs, dm = complex_columns(folder / "loops_dm.txt")
     _, adapter = complex_columns(folder / "loops_adapter.txt")
@@ -120,7 +121,6 @@ def loops(folder, env, cm):
     fit = measure.fit_two_poles_one_zero(freqs, dm, 3 * crossing)
     fit["adapter_hz"] = measure.crossover(freqs, adapter)
     fit["cm_loop_hz"] = measure.crossover(freqs, common)
-    fit["pm_dm_deg"] = printed(log, "pm_dm_deg")
     return fit
 
 

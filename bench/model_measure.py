@@ -23,16 +23,15 @@ def settle_time(times, values, edge, stop, final, band):
         raise MeasureError("times and values differ in length or are too short")
     if any(b <= a for a, b in zip(times, times[1:])):
         raise MeasureError("times do not rise")
-    inside = [(t, abs(v - final) <= band) for t, v in zip(times, values) if edge <= t <= stop]
-    if not inside or not inside[-1][1]:
+    window = [k for k, t in enumerate(times) if edge <= t <= stop]
+    outside = [k for k in window if abs(values[k] - final) > band]
+    if not window or outside and outside[-1] == window[-1]:
         raise MeasureError("the waveform is outside the band at the end of its window")
-    if all(flag for _, flag in inside):
+    if not outside:
         raise MeasureError("the waveform never leaves the band after the edge")
-    last_out = max(k for k, (_, flag) in enumerate(inside) if not flag)
-    (t0, _), (t1, _) = inside[last_out], inside[last_out + 1]
-    first = times.index(t0)
-    e0, e1 = abs(values[first] - final) - band, abs(values[first + 1] - final) - band
-    return t0 + (t1 - t0) * e0 / (e0 - e1) - edge
+    k = outside[-1]
+    e0, e1 = abs(values[k] - final) - band, abs(values[k + 1] - final) - band
+    return times[k] + (times[k + 1] - times[k]) * e0 / (e0 - e1) - edge
 
 
 def step_settling(times, values, steps, window, band):
