@@ -9,14 +9,14 @@ VPD pd 0 0
 IBIAS 0 ibias 10u
 XBIAS vdd 0 ibias pd vbn vbp vbnc vbpc pdn pdb haarfa_bias
 
-* source and gain network seen from each summing node: (Rs + Rin) parallel Rf is 1.67 kOhm,
-* and the Thevenin source sits at (2 Vcm + VDD/2)/3 with the outputs at VDD/2
+* source and gain network seen from each summing node (tap B): (Rs + Rin + Rx) parallel Rf is
+* 3.33 kOhm, and the Thevenin source sits at (2 Vcm + VDD/2)/3 with the outputs at VDD/2
 VCM tcm 0 {(2*cm*vdd + vdd/2)/3}
 VID vid 0 0
 EDP tp tcm vid 0 0.5
 EDN tn tcm vid 0 -0.5
-XRTP tp sump 0 rppd w=14u l=89.5u
-XRTN tn sumn 0 rppd w=14u l=89.5u
+XRTP tp sump 0 rppd w=14u l=179.5u
+XRTN tn sumn 0 rppd w=14u l=179.5u
 
 * ERR drives CTL as in the amplifier; the pair drains sit at the folding node
 XDUT vdd 0 sump sumn gp gn d1p d1n ctl ctl vbn vbp pdn pdb haarfa_input

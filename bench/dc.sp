@@ -22,8 +22,9 @@ COP outp 0 2p
 CON outn 0 2p
 
 * starting point of the sweep and a 100 GOhm shunt at every node, without which the operating point
-* did not converge at the cold corners, cm 0
-.option rshunt=1e10
+* did not converge at the cold corners, cm 0; the sweep's first point also needs more than the default
+* 50 iterations there, or it stops short and reads an offset of 0.73 mV at slow_cold
+.option rshunt=1e10 itl2=200
 .nodeset v(outp)={vdd/2} v(outn)={vdd/2} v(xdut.o1p)=0.5 v(xdut.o1n)=0.5 v(xdut.d1p)=0.22 v(xdut.d1n)=0.22 v(xdut.cmc)=0.3 v(xdut.xfold.cms)=0.3 v(xdut.gp)=0.38 v(xdut.gn)=0.38 v(xdut.ctl)=0.25
 
 * sink replicas: each sink's degeneration chain and one sink unit, copied at the DUT's node voltages,

@@ -2,13 +2,13 @@ HAARFA gain network alone, its resistors and the ideal gain with a 1 kOhm source
 .include ../spice/haarfa.spice
 .param vdd=1.2
 
-* VDD on INP of one copy reads Rin, VDD on OUTN of another reads Rf; SUMP held at 0 V
+* VDD on INP of one copy reads Rin + Rx into tap B, VDD on OUTN of another reads Rf; BP held at 0 V
 VIN in1 0 {vdd}
 VS1 s1 0 0
-XG1 0 in1 0 s1 0 0 0 haarfa_gain
+XG1 0 in1 0 a1 0 s1 0 0 0 haarfa_gain
 VOUT of2 0 {vdd}
 VS2 s2 0 0
-XG2 0 0 0 s2 0 0 of2 haarfa_gain
+XG2 0 0 0 a2 0 s2 0 0 of2 haarfa_gain
 
 .control
 op

@@ -14,7 +14,7 @@ RSN scm inn 1k
 
 * the top cell, opened at three block ports
 XBIAS vdd 0 ibias pd vbn vbp vbnc vbpc pdn pdb haarfa_bias
-XGAIN 0 inp inn sump sumn outpg outng haarfa_gain
+XGAIN 0 inp inn ap an sump sumn outpg outng haarfa_gain
 XIN vdd 0 sump sumn gp gn d1p d1n err ctl vbn vbp pdn pdb haarfa_input
 XFOLD vdd 0 d1p d1n o1p o1n cmcf vbn vbp vbnc vbpc pdb haarfa_fold
 XOUTP vdd 0 o1p outp vbp pdn haarfa_out

@@ -12,7 +12,7 @@ import sg13g2_pycell_lib  # noqa: F401  registers the SG13_dev library
 PAIR = dict(w=80, l=1, ng=8)
 PAIR_DUMMY = dict(w=20, l=1, ng=2)
 SINK = dict(w=288, l=3.5, ng=16)
-SHIFT = dict(w=15, l=28.6)
+SHIFT = dict(w=15, l=4.55)
 DEGEN = dict(w=36, l=25.1)
 
 # common-centroid orders, P is the GP/D1P side
@@ -44,6 +44,10 @@ SMALL_N = [
     ("NAD", "n", 100, 4, 10, "EAD", "EAD", "VSS"),
     ("NAO", "n", 100, 4, 10, "ERR", "EAD", "VSS"),
     ("NCOFF", "n", 4, 0.13, 1, "CTL", "PDN", "VSS"),
+    ("NTU", "n", 15, 4, 2, "BSU", "VBN", "VSS"),
+    ("NDU", "n", 1, 4, 1, "BSU", "BSU", "VSS"),
+    ("NMU", "n", 6, 4, 1, "BPU", "BSU", "VSS"),
+    ("NUOFF", "n", 1, 0.13, 1, "BSU", "PDN", "VSS"),
 ]
 SMALL_P = [
     ("TAIL", "p", 360, 1, 36, "TAIL", "VBP", "VDD"),
@@ -51,21 +55,33 @@ SMALL_P = [
     ("PEP", "p", 90, 1, 9, "GP", "VBE", "EP"),
     ("PEN", "p", 90, 1, 9, "GN", "VBE", "EN"),
     ("PEOFF", "p", 1, 0.13, 1, "VBE", "PDB", "VDD"),
-    ("PRS", "p", 10, 0.13, 1, "RT", "PDN", "VDD"),
+    ("PRS", "p", 10, 0.5, 1, "RT", "PDN", "VDD"),
     ("PRI", "p", 40, 1, 4, "VREF", "VBP", "VDD"),
-    ("PAT", "p", 80, 1, 8, "EAS", "VBP", "VDD"),
+    ("PAT", "p", 120, 1, 12, "EAS", "VBP", "VDD"),
     ("PA1", "p", 40, 2, 4, "EAD", "GP", "EAS"),
     ("PA2", "p", 40, 2, 4, "EAD", "GN", "EAS"),
     ("PA3", "p", 40, 2, 4, "ERR", "VREF", "EAS"),
     ("PA4", "p", 40, 2, 4, "ERR", "VREF", "EAS"),
+    ("PA5", "p", 40, 2, 4, "BSU", "VREF", "EAS"),
+    ("PA6", "p", 20, 2, 2, "VSS", "GP", "EAS"),
+    ("PA7", "p", 20, 2, 2, "VSS", "GN", "EAS"),
+    ("PBL", "p", 4, 1, 1, "BPU", "VBP", "SPU"),
+    ("PDU", "p", 4, 0.5, 1, "BPU", "BPU", "SPU"),
+    ("PMU", "p", 24, 0.5, 4, "ERR", "BPU", "SPU"),
+    ("PUS", "p", 40, 0.5, 4, "SPU", "PDN", "VDD"),
+]
+STEER = [
+    ("STP", "p", 160, 1, 16, "D1P", "VCL", "TAIL"),
+    ("STN", "p", 160, 1, 16, "D1N", "VCL", "TAIL"),
 ]
 # horizontal resistors: name, w, l, ends
 LONG_RES = [
-    [("RR1", 1, 464, "RT", "VREF")],
+    [("RR1", 1, 407.4, "RT", "VCT"), ("RR3", 1, 56.4, "VCT", "VREF")],
+    [("RCL", 0.5, 385, "VCT", "VCL")],
     [("REB", 1, 155.4, "VDD", "EB"), ("REP", 9, 153.9, "VDD", "EP"), ("REN", 9, 153.9, "VDD", "EN")],
     [("RR2", 1, 87.2, "VREF", "VSS")],
 ]
-CAPS = [("CR", 20, "VREF", "VSS"), ("CL", 40, "ERR", "VSS")]
+CAPS = [("CR", 20, "VREF", "VSS"), ("CL", 40, "ERR", "VSS"), ("CCL", 45, "VCL", "VSS")]
 
 L = {
     "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "m1": (8, 0), "v1": (19, 0), "m2": (10, 0),
@@ -347,6 +363,7 @@ def build(path):
     row(pair_row(PAIR_ROWS[0]), "p")
     row(pair_row(PAIR_ROWS[1]), "p")
     row(small_row(SMALL_P), "p")
+    row(small_row(STEER), "p")
     for resistors in LONG_RES:
         row(long_row(resistors))
     row(cap_row)

@@ -8,7 +8,7 @@
 
 .subckt haarfa VDD VSS INP INN OUTP OUTN IBIAS PD
 XBIAS VDD VSS IBIAS PD VBN VBP VBNC VBPC PDN PDB haarfa_bias
-XGAIN VSS INP INN SUMP SUMN OUTP OUTN haarfa_gain
+XGAIN VSS INP INN AP AN SUMP SUMN OUTP OUTN haarfa_gain
 XIN VDD VSS SUMP SUMN GP GN D1P D1N CTL CTL VBN VBP PDN PDB haarfa_input
 XFOLD VDD VSS D1P D1N O1P O1N CMC VBN VBP VBNC VBPC PDB haarfa_fold
 XOUTP VDD VSS O1P OUTP VBP PDN haarfa_out

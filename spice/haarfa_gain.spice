@@ -1,14 +1,29 @@
-* HAARFA gain network, gain 2 with a 1 kOhm source
-.subckt haarfa_gain VSS INP INN SUMP SUMN OUTP OUTN
+* HAARFA gain network, one string a side: Rin, tap A, Rx, tap B, Rf
+.subckt haarfa_gain VSS INP INN AP AN BP BN OUTP OUTN
 
-XRIP INP SUMP VSS rppd w=7u l=40.2u                  ; 1.5 kOhm, 280 um2
-XRIN INN SUMN VSS rppd w=7u l=40.2u                              ; as XRIP
-XRFP OUTN SUMP VSS rppd w=7u l=134.5u                ; 5 kOhm, same width as Rin
-XRFN OUTP SUMN VSS rppd w=7u l=134.5u                            ; as XRFP
+* P side, source to OUTN, 2 kOhm units of one size so that the strings can be interdigitated
+XRIP INP AP VSS rppd w=7u l=53.7u                    ; Rin, 2 kOhm, 376 um2 a unit
+XRXP AP BP VSS rppd w=7u l=53.7u                     ; Rx, unit as XRIP
+XRFP1 BP RFP1 VSS rppd w=7u l=53.7u                  ; Rf, five units for 10 kOhm
+XRFP2 RFP1 RFP2 VSS rppd w=7u l=53.7u
+XRFP3 RFP2 RFP3 VSS rppd w=7u l=53.7u
+XRFP4 RFP3 RFP4 VSS rppd w=7u l=53.7u
+XRFP5 RFP4 OUTN VSS rppd w=7u l=53.7u
+
+* N side, source to OUTP
+XRIN INN AN VSS rppd w=7u l=53.7u                    ; as XRIP
+XRXN AN BN VSS rppd w=7u l=53.7u
+XRFN1 BN RFN1 VSS rppd w=7u l=53.7u
+XRFN2 RFN1 RFN2 VSS rppd w=7u l=53.7u
+XRFN3 RFN2 RFN3 VSS rppd w=7u l=53.7u
+XRFN4 RFN3 RFN4 VSS rppd w=7u l=53.7u
+XRFN5 RFN4 OUTP VSS rppd w=7u l=53.7u
 
 * wire loads, estimated
 CW1 INP VSS 2f
 CW2 INN VSS 2f
 CW3 OUTP VSS 12f
 CW4 OUTN VSS 12f
+CW5 AP VSS 2f
+CW6 AN VSS 2f
 .ends haarfa_gain

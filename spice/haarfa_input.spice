@@ -12,15 +12,19 @@ XP2B D1N GN TAIL VDD sg13_lv_pmos w=80u l=1u ng=8              ; unit as XP2A
 XP2C D1N GN TAIL VDD sg13_lv_pmos w=80u l=1u ng=8              ; unit as XP2A
 XP2D D1N GN TAIL VDD sg13_lv_pmos w=80u l=1u ng=8              ; unit as XP2A
 
-* shift resistors, 2 kOhm in four 500 Ohm segments
-XRSP1 SUMP RSP1 VSS rppd w=15u l=28.6u                         ; 1720 um2 a side for 0.05% matching
-XRSP2 RSP1 RSP2 VSS rppd w=15u l=28.6u                         ; segment as XRSP1
-XRSP3 RSP2 RSP3 VSS rppd w=15u l=28.6u                         ; segment as XRSP1
-XRSP4 RSP3 GP VSS rppd w=15u l=28.6u                           ; segment as XRSP1
-XRSN1 SUMN RSN1 VSS rppd w=15u l=28.6u                         ; as XRSP1
-XRSN2 RSN1 RSN2 VSS rppd w=15u l=28.6u                         ; segment as XRSN1
-XRSN3 RSN2 RSN3 VSS rppd w=15u l=28.6u                         ; segment as XRSN1
-XRSN4 RSN3 GN VSS rppd w=15u l=28.6u                           ; segment as XRSN1
+* tail steering, takes the tail equally into both folding nodes while the pair gates sit above VCL
+XSTP D1P VCL TAIL VDD sg13_lv_pmos w=160u l=1u ng=16           ; half a pair side, its drain adds little to D1 and TAIL stays within 20 mV of VCL + VSG
+XSTN D1N VCL TAIL VDD sg13_lv_pmos w=160u l=1u ng=16           ; as XSTP
+
+* shift resistors from tap B, 0.33 kOhm in four 83 Ohm segments
+XRSP1 SUMP RSP1 VSS rppd w=15u l=4.55u                         ; Rsh + 3.33 kOhm at tap B keeps the 3.67 kOhm of the gate pole and shift current
+XRSP2 RSP1 RSP2 VSS rppd w=15u l=4.55u                         ; segment as XRSP1
+XRSP3 RSP2 RSP3 VSS rppd w=15u l=4.55u                         ; segment as XRSP1
+XRSP4 RSP3 GP VSS rppd w=15u l=4.55u                           ; segment as XRSP1
+XRSN1 SUMN RSN1 VSS rppd w=15u l=4.55u                         ; as XRSP1
+XRSN2 RSN1 RSN2 VSS rppd w=15u l=4.55u                         ; segment as XRSN1
+XRSN3 RSN2 RSN3 VSS rppd w=15u l=4.55u                         ; segment as XRSN1
+XRSN4 RSN3 GN VSS rppd w=15u l=4.55u                           ; segment as XRSN1
 
 * controlled sinks, four units a side
 XMSPA GP CTL SDP VSS sg13_lv_nmos w=288u l=3.5u ng=16           ; 260 uA at tt and cm 1, 4000 um2 a side for flicker and offset
@@ -56,14 +60,19 @@ XREN VDD EN VSS rppd w=9u l=153.9u                               ; as XREP
 XPEOFF VBE PDB VDD VDD sg13_lv_pmos w=1u l=0.13u                 ; minimum switch, only holds VBE at VDD
 
 * reference, half from the supply and half from IBIAS so it holds at both extremes
-XPRS VDD PDN RT VDD sg13_lv_pmos w=10u l=0.13u                   ; divider switch, open in power-down
-XRR1 RT VREF VSS rppd w=1u l=464u                                ; 120 kOhm
+XPRS VDD PDN RT VDD sg13_lv_pmos w=10u l=0.5u                    ; divider switch, open in power-down, long because at 0.13 um it leaked 63 nA at fast_hot
+XRR1 RT VCT VSS rppd w=1u l=407.4u                               ; 105.3 kOhm
+XRR3 VCT VREF VSS rppd w=1u l=56.4u                              ; 14.7 kOhm, the tap 87 to 115 mV above VREF from 1.08 to 1.32 V
 XRR2 VREF VSS VSS rppd w=1u l=87.2u                              ; 22.6 kOhm
 XPRI VREF VBP VDD VDD sg13_lv_pmos w=40u l=1u ng=4               ; 10 uA into R1 parallel R2
 XCR VREF VSS cap_cmim w=20u l=20u                                ; 0.6 pF, filters VREF against supply steps
 
+* steering gate VCL, a low-pass of the tap
+XRCL VCT VCL VSS rppd w=0.5u l=385u                              ; 200 kOhm, so the steering devices' gate charge during a CM step stays off VREF
+XCCL VCL VSS cap_cmim w=45u l=45u                                ; 3 pF
+
 * error amplifier, pseudo-differential against VREF
-XPAT EAS VBP VDD VDD sg13_lv_pmos w=80u l=1u ng=8                ; 20 uA tail
+XPAT EAS VBP VDD VDD sg13_lv_pmos w=120u l=1u ng=12              ; 30 uA tail, 5 uA in each of the six 40/2 units
 XPA1 EAD GP EAS VDD sg13_lv_pmos w=40u l=2u ng=4                 ; gates above range turn off, so the VREF side drives ERR up
 XPA2 EAD GN EAS VDD sg13_lv_pmos w=40u l=2u ng=4                 ; same size as XPA1
 XPA3 ERR VREF EAS VDD sg13_lv_pmos w=40u l=2u ng=4               ; same size as XPA1
@@ -72,5 +81,20 @@ XNAD EAD EAD VSS VSS sg13_lv_nmos w=100u l=4u ng=10               ; W/L 25 centr
 XNAO ERR EAD VSS VSS sg13_lv_nmos w=100u l=4u ng=10               ; as XNAD, 1:1 mirror
 XCL ERR VSS cap_cmim w=40u l=40u                                 ; 2.4 pF load, the sink gates add about 80 pF more
 XNCOFF CTL PDN VSS VSS sg13_lv_nmos w=4u l=0.13u                 ; no shift current in power-down
+
+* slew boost, sense units on both sides of the tail
+XPA5 BSU VREF EAS VDD sg13_lv_pmos w=40u l=2u ng=4               ; VREF side, 5 uA at balance and 10 uA with the gates far above VREF
+XPA6 VSS GP EAS VDD sg13_lv_pmos w=20u l=2u ng=2                 ; gate side, half a unit each so that both sides stay equal
+XPA7 VSS GN EAS VDD sg13_lv_pmos w=20u l=2u ng=2                 ; as XPA6
+
+* up boost into CTL, two thresholds so that it carries nothing near balance
+XNTU BSU VBN VSS VSS sg13_lv_nmos w=15u l=4u ng=2                ; 7.5 uA, 3/4 of the VBN unit
+XNDU BSU BSU VSS VSS sg13_lv_nmos w=1u l=4u                      ; narrow and long, it leaked 0.2 uA at 40 mV at fast_hot as 2/1
+XNMU BPU BSU VSS VSS sg13_lv_nmos w=6u l=4u                      ; 1:6
+XPBL BPU VBP SPU VDD sg13_lv_pmos w=4u l=1u                      ; 1 uA, absorbs what XNMU leaks inside the dead zone
+XPDU BPU BPU SPU VDD sg13_lv_pmos w=4u l=0.5u
+XPMU ERR BPU SPU VDD sg13_lv_pmos w=24u l=0.5u ng=4              ; 1:6, up to 84 uA
+XPUS SPU PDN VDD VDD sg13_lv_pmos w=40u l=0.5u ng=4              ; stacked off switch, XPMU took 0.75 uA from VDD into CTL at fast_hot in power-down
+XNUOFF BSU PDN VSS VSS sg13_lv_nmos w=1u l=0.13u                 ; minimum switch, holds the boost off in power-down
 
 .ends haarfa_input

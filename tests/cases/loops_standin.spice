@@ -14,7 +14,9 @@ R5 PDN VSS 1meg
 R6 PDB VSS 1meg
 .ends haarfa_bias
 
-.subckt haarfa_gain VSS INP INN SUMP SUMN OUTP OUTN
+.subckt haarfa_gain VSS INP INN AP AN SUMP SUMN OUTP OUTN
+RAP AP VSS 1meg
+RAN AN VSS 1meg
 RIP INP VSS 1meg
 RIN INN VSS 1meg
 ROP OUTP VSS 10k

@@ -1,0 +1,46 @@
+#!/usr/bin/env python3
+"""THD of the full-swing record that bench/swing.sp writes: the last two periods of 10 kHz."""
+
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import model_measure as measure  # noqa: E402
+
+START, PERIOD, PERIODS = 100e-6, 100e-6, 2
+
+
+def read(path):
+    rows = [line.split() for line in Path(path).read_text().splitlines() if line.strip()]
+    if not rows or any(len(row) != 2 for row in rows):
+        raise measure.MeasureError(f"{path} does not hold the columns time vod")
+    try:
+        table = [[float(x) for x in row] for row in rows]
+    except ValueError as error:
+        raise measure.MeasureError(f"{path}: {error}") from None
+    return [row[0] for row in table], [row[1] for row in table]
+
+
+def thd(times, vod):
+    """THD over exactly PERIODS periods from START; the grid's closing point repeats the first and is left out."""
+    stop = START + PERIODS * PERIOD
+    if abs(times[0] - START) > 1e-9 or times[-1] < stop - 1e-9:
+        raise measure.MeasureError(f"the record spans {times[0]:g} to {times[-1]:g} s, not {START:g} to {stop:g} s")
+    samples = [v for t, v in zip(times, vod) if t < stop - 1e-9]
+    return measure.thd_dbc(samples, PERIODS)
+
+
+def main(argv):
+    folder = Path(argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", "."))
+    times, vod = read(folder / "swing.txt")
+    print(f"swing_thd_dbc = {thd(times, vod):.6g}")
+    print(f"swing_vod_ppd = {max(vod) - min(vod):.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main(sys.argv)
+    except (measure.MeasureError, OSError) as error:
+        print(f"swing failed: {error}", file=sys.stderr)
+        sys.exit(1)
