@@ -22,9 +22,10 @@ COP outp 0 2p
 CON outn 0 2p
 
 * starting point of the sweep and a 100 GOhm shunt at every node, without which the operating point
-* did not converge at the cold corners, cm 0; the sweep's first point also needs more than the default
-* 50 iterations there, or it stops short and reads an offset of 0.73 mV at slow_cold
-.option rshunt=1e10 itl2=200
+* did not converge at the cold corners, cm 0; at slow_cold the first point also needs more iterations
+* than the defaults, or source stepping gives up and the sweep starts from a point with 0.3 to 0.7 mV
+* of false offset
+.option rshunt=1e10 itl1=500 itl2=200
 .nodeset v(outp)={vdd/2} v(outn)={vdd/2} v(xdut.o1p)=0.5 v(xdut.o1n)=0.5 v(xdut.d1p)=0.22 v(xdut.d1n)=0.22 v(xdut.cmc)=0.3 v(xdut.xfold.cms)=0.3 v(xdut.gp)=0.38 v(xdut.gn)=0.38 v(xdut.ctl)=0.25
 
 * sink replicas: each sink's degeneration chain and one sink unit, copied at the DUT's node voltages,
@@ -52,6 +53,9 @@ XMSN mdn mgp msn 0 sg13_lv_nmos w=288u l=3.5u ng=16
 .control
 save v(outp) v(outn) v(sp) v(sn) v(scm) v(vdd) i(vdp) i(vidp) i(vidn) v(mdp) v(msp) v(mdn) v(msn)
 + @n.xmsp.nsg13_lv_nmos[vdss] @n.xmsn.nsg13_lv_nmos[vdss]
+
+* an operating point at cm 0 first, which the first sweep starts from
+op
 
 * common mode 0 to VDD in 48 steps (25 mV at 1.2 V), at Vid 0, +0.2 V and -0.2 V
 alter vdp dc=0

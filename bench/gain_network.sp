@@ -12,9 +12,9 @@ XG2 0 0 0 a2 0 s2 0 0 of2 haarfa_gain
 
 .control
 op
-let rin_ohm = v(in1) / i(vs1)
+let rin_rx_ohm = v(in1) / i(vs1)
 let rf_ohm = v(of2) / i(vs2)
-let gain_ideal = rf_ohm / (1000 + rin_ohm)
-print rin_ohm rf_ohm gain_ideal
+let gain_ideal = rf_ohm / (1000 + rin_rx_ohm)
+print rin_rx_ohm rf_ohm gain_ideal
 .endc
 .end

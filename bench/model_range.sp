@@ -21,12 +21,16 @@ XDUT vdd 0 inp inn outp outn ibias pd haarfa
 COP outp 0 2p
 CON outn 0 2p
 
-* same starting point, shunt and iteration limit as the dc bench
-.option rshunt=1e10 itl2=200
+* same starting point, shunt and iteration limits as the dc bench
+.option rshunt=1e10 itl1=500 itl2=200
 .nodeset v(outp)={vdd/2} v(outn)={vdd/2} v(xdut.o1p)=0.5 v(xdut.o1n)=0.5 v(xdut.d1p)=0.22 v(xdut.d1n)=0.22 v(xdut.cmc)=0.3 v(xdut.xfold.cms)=0.3 v(xdut.gp)=0.38 v(xdut.gn)=0.38 v(xdut.ctl)=0.25
 
 .control
 save v(outp) v(outn) v(sp) v(sn) v(x) v(xdut.gp) v(xdut.gn) v(xdut.sump) v(xdut.sumn) v(xdut.o1p) v(xdut.o1n) v(xdut.cmc)
+
+* an operating point first, which the first sweep starts from
+alter vx dc=-0.25
+op
 
 * common mode from a quarter of VDD below the rail to a quarter above, at Vid 0, +0.2 V and -0.2 V
 alter vdp dc=0

@@ -3,12 +3,19 @@
 HAARFA is a fully differential amplifier for IHP SG13G2 that drives the SAR ADC of a bridge-sensor chip at a
 closed-loop gain of 2 V/V from a 1.2 V supply. The bridge drives it through 1 kOhm a side, and its source
 common mode may sit anywhere from 0 V to VDD. An input common-mode adapter sinks a controlled current
-through a 2 kOhm shift resistor on each side, so that the gates of the one PMOS input pair stay at
+through a shift resistor on each side, so that the gates of the one PMOS input pair stay at
 VREF = 0.38 V whatever the source common mode, while the differential signal passes unchanged. This is the
 adapter of Duque-Carrillo et al., "1-V Rail-to-Rail Operational Amplifiers in Standard CMOS Technology",
 Section III. Behind the pair come a folded cascode and two class-A Miller output stages, with an output
-common-mode loop that holds the outputs at VDD/2. The gain network (Rin 1.5 kOhm, Rf 5 kOhm) is on chip,
-so the source resistance is part of the gain: OUTP - OUTN = Rf / (Rs + Rin) x (INP - INN source voltages).
+common-mode loop that holds the outputs at VDD/2. The gain network is on chip, one string a side from the
+source to the opposite output (Rin 2 kOhm, tap A, Rx 2 kOhm, tap B, Rf 10 kOhm), with the shift resistors
+at tap B. The source resistance is part of the gain: OUTP - OUTN = Rf / (Rs + Rin + Rx) x (INP - INN source
+voltages).
+
+A step of the source CM of VDD in 10 ns briefly cuts the pair off, because the adapter cannot follow it at
+once. A slew boost in the adapter's error amplifier brings the pair gates back within tens of nanoseconds,
+and while the gates are above VCL (about 0.1 V above VREF) the pair's tail flows equally into both folding
+nodes, so that the outputs stay near VDD/2 (the cm_step row).
 
 The signal sources carry the adapter's shift current. Each input pin takes current from the bridge at a
 high source common mode and gives current into it at a low one (the table further down), equal on the
