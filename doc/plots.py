@@ -128,6 +128,26 @@ def noise_spectrum():
     save(fig, "noise_spectrum.png")
 
 
+def cm_step_response():
+    fig, (rise, fall) = plt.subplots(1, 2, figsize=(6.4, 3.2), dpi=100, sharey=True)
+    for corner in CORNERS:
+        times, (vod, _) = table(RUNS / f"cm_step/{corner}/cm_step.txt")
+        for ax, edge, end in ((rise, 20.005e-6, 24e-6), (fall, 24.005e-6, 28e-6)):
+            window = (times >= edge - 0.1e-6) & (times <= end)
+            final = vod[(times >= end - 0.2e-6) & (times <= end)].mean()
+            ax.plot(1e9 * (times[window] - edge), 1e3 * (vod[window] - final), label=corner, linewidth=0.8)
+    for ax, title in ((rise, "source CM 0 to VDD"), (fall, "source CM VDD to 0")):
+        ax.axhspan(-0.2, 0.2, color="k", alpha=0.1)
+        ax.set_xlim(-50, 600)
+        ax.set_ylim(-5, 5)
+        ax.set_xlabel("time after the edge (ns)")
+        ax.set_title(title, fontsize=9)
+        ax.grid(True, alpha=0.3)
+    rise.set_ylabel("Vod error (mV), band 0.2 mV")
+    rise.legend(fontsize=7)
+    save(fig, "cm_step.png")
+
+
 def thd_spectrum():
     fig, ax = figure()
     for corner in ("tt", "fast_hot"):
@@ -152,4 +172,5 @@ if __name__ == "__main__":
     offset_samples()
     pin_current()
     noise_spectrum()
+    cm_step_response()
     thd_spectrum()

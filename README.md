@@ -7,7 +7,7 @@ rppd shift resistor on each side, which holds the pair gates at a fixed VREF of 
 common mode moves from 0 V to VDD, and leaves the differential signal unchanged. The technique is that of
 Duque-Carrillo et al., "1-V Rail-to-Rail Operational Amplifiers in Standard CMOS Technology", Section III.
 As in that paper's conceptual adapter, the signal sources carry the shift current: each input pin takes
-PIN_TT_CM0 uA at source CM 0 and PIN_TT_VDD uA at source CM VDD at tt, and from PIN_FH_CM0 to PIN_FH_VDD uA at fast_hot, equal on
+-73 uA at source CM 0 and 151 uA at source CM VDD at tt, and from -78 to 184 uA at fast_hot, equal on
 both sides (dc bench of the CI run below, extracted core).
 
 ```
@@ -84,51 +84,71 @@ the source CM goes from 0 to VDD and back, and prints its THD.
 ## Results
 
 The figures below are those of one run of `make test` on 2026-12-25, which ends in `signoff run` on both
-configurations (signoff 1.6c). `.ci/run` in a fresh clone with an empty HOME printed the same two tables. The corners are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C,
-rppd and MIM high) and fast_hot (ff, 1.32 V, 105 C, rppd and MIM low), and cm is the source common mode as
-a fraction of VDD. The offset and CMRR rows are 30 fixed-seed mismatch samples at tt. In every row the
-input stage haarfa_input is simulated from its extracted layout (capacitance only), and the other blocks
-from their schematics with estimated wire loads, which is why signoff's status reads "on the schematic".
-The model rows compare the model with the transistors of that same circuit (model_settle) or come from
-the model alone (thd). The verdict of signoff/haarfa.toml was SIGNOFF PASS, and signoff/pending holds no
-row. The last six rows are the project's own.
+configurations (signoff 1.6c); both ended in SIGNOFF PASS. The corners are tt (1.2 V, 27 C), slow_cold
+(ss, 1.08 V, -40 C, rppd and MIM high) and fast_hot (ff, 1.32 V, 105 C, rppd and MIM low), and cm is the
+source common mode as a fraction of VDD. The offset and CMRR rows are 30 fixed-seed mismatch samples at tt.
+In every row the input stage haarfa_input is simulated from its extracted layout (capacitance only), and
+the other blocks from their schematics with estimated wire loads, which is why signoff's status reads "on
+the schematic". The model rows compare the model with the transistors of that same circuit (model_settle)
+or come from the model alone (thd). The last nine rows are the project's own. signoff/pending holds two
+rows of the project's own, neither judged by these configurations: the adapter's gate CM at a CTL below
+0.06 V, which gain 2 does not reach (doc/design_review.rst, R24), and the full-swing THD at the two hot
+crossings with a 1.08 V supply, -64.1 dBc at worst (doc/crossings.md).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Closed-loop differential gain at typical, 1 kOhm sources included | at least 1.99, at most 2.01 | 1.9943 | V/V | tt cm=0 | 1.9943 | 1.9951 | met on the schematic |
-| Closed-loop differential gain at every corner, 1 kOhm sources included | at least 1.9, at most 2.1 | 1.9158 | V/V | fast_hot cm=0 | 1.9158 | 2.064 | met on the schematic |
-| 0.1% settling of a 0.8 Vppd output step | at most 250 | 225.19 | ns | fast_hot cm=0 | 180.75 | 225.19 | met on the schematic |
-| Input offset sigma, source common mode 0 V | at most 2 | 0.78405 | mV | tt, sigma of 30 samples | 0.78405 | 0.78405 | met on the schematic |
-| Input offset sigma, source common mode VDD/2 | at most 2 | 0.97425 | mV | tt, sigma of 30 samples | 0.97425 | 0.97425 | met on the schematic |
-| Input offset sigma, source common mode VDD | at most 3.5 | 1.288 | mV | tt, sigma of 30 samples | 1.288 | 1.288 | met on the schematic |
-| Input offset sigma at VDD/2, stretch | at most 1 | 0.97425 | mV | tt, sigma of 30 samples | 0.97425 | 0.97425 | met on the schematic (stretch) |
-| DC CMRR, source common mode 0 V to VDD, each of 30 samples | at least 48 | 53.21 | dB | tt sample 28 | 53.21 | 82.599 | met on the schematic |
-| Closed-loop gain change, peak to peak, source common mode 0 V to VDD | at most 0.3 | 0.21725 | % | fast_hot | 0.018923 | 0.21725 | met on the schematic |
-| Phase margin of the differential loop | at least 50 | 53.674 | deg | fast_hot cm=0 | 53.674 | 60.441 | met on the schematic |
-| Phase margin of the input common-mode adapter loop, 1 kOhm sources | at least 50 | 56.491 | deg | slow_cold cm=1 | 56.491 | 83.279 | met on the schematic |
-| Phase margin of the output common-mode loop | at least 50 | 61.382 | deg | tt cm=0 | 61.382 | 64.58 | met on the schematic |
+| Closed-loop differential gain at typical, 1 kOhm sources included | at least 1.99, at most 2.01 | 1.9978 | V/V | tt cm=1 | 1.9978 | 1.9979 | met on the schematic |
+| Closed-loop differential gain at every corner, 1 kOhm sources included | at least 1.9, at most 2.1 | 1.9586 | V/V | fast_hot cm=1 | 1.9586 | 2.032 | met on the schematic |
+| 0.1% settling of a 0.8 Vppd output step | at most 250 | 185.8 | ns | fast_hot cm=1 | 174.28 | 185.8 | met on the schematic |
+| Input offset sigma, source common mode 0 V | at most 2 | 0.9265 | mV | tt, sigma of 30 samples | 0.9265 | 0.9265 | met on the schematic |
+| Input offset sigma, source common mode VDD/2 | at most 2 | 0.99701 | mV | tt, sigma of 30 samples | 0.99701 | 0.99701 | met on the schematic |
+| Input offset sigma, source common mode VDD | at most 3.5 | 1.2026 | mV | tt, sigma of 30 samples | 1.2026 | 1.2026 | met on the schematic |
+| Input offset sigma at VDD/2, stretch | at most 1 | 0.99701 | mV | tt, sigma of 30 samples | 0.99701 | 0.99701 | met on the schematic (stretch) |
+| DC CMRR, source common mode 0 V to VDD, each of 30 samples | at least 48 | 55.655 | dB | tt sample 30 | 55.655 | 86.904 | met on the schematic |
+| Closed-loop gain change, peak to peak, source common mode 0 V to VDD | at most 0.3 | 0.0091812 | % | fast_hot | 0.0038525 | 0.0091812 | met on the schematic |
+| Phase margin of the differential loop | at least 50 | 58.719 | deg | fast_hot cm=0 | 58.719 | 65.06 | met on the schematic |
+| Phase margin of the input common-mode adapter loop, 1 kOhm sources | at least 50 | 55.99 | deg | slow_cold cm=1 | 55.99 | 86.481 | met on the schematic |
+| Phase margin of the output common-mode loop | at least 50 | 62.135 | deg | tt cm=0 | 62.135 | 65.009 | met on the schematic |
 | Working point reached after power-down is released, no stuck state | at least 1 | 1 |  | tt cm=0 | 1 | 1 | met on the schematic |
-| Input noise at 100 kHz, source common mode VDD, 1 kOhm sources included | at most 60 | 45.438 | nV/rtHz | tt cm=1 | 45.438 | 45.438 | met on the schematic |
-| Supply current at 1.2 V, 27 C, source common mode VDD | at most 2 | 0.98357 | mA | tt cm=1 | 0.98357 | 0.98357 | met on the schematic |
-| Model against transistors, 0.1% settling time | at most 15 | 2.2321 | % | slow_cold | 0.66697 | 2.2321 | met on the schematic |
-| THD, 1.6 Vppd at 10 kHz, source common mode swept rail to rail, model | at most -70 | -71.994 | dBc | fast_hot | -81.168 | -71.994 | met on the schematic (stretch) |
-| Supply current with PD high | at most 1 | 0.89381 | uA | fast_hot cm=0 | 9.3536e-05 | 0.89381 | met on the schematic |
-| Current into either input pin with PD high | at most 1 | 0.86381 | uA | fast_hot cm=1 | 1.3053e-06 | 0.86381 | met on the schematic |
-| Output common mode against VDD/2, worst over the source common-mode sweep | at most 10 | 5.2497 | mV | slow_cold | 0.48129 | 5.2497 | met on the schematic |
-| VDS - VDSAT of the adapter sinks, source common mode 0 V | at least 30 | 208.43 | mV | fast_hot | 208.43 | 270.8 | met on the schematic |
-| VDS - VDSAT of the adapter sinks, source common mode VDD | at least 30 | 38.617 | mV | fast_hot | 38.617 | 119.73 | met on the schematic |
-| Least adapter sink current, source common mode 0 V | at least 20 | 24.977 | uA | slow_cold | 24.977 | 50.361 | met on the schematic |
+| Input noise at 100 kHz, source common mode VDD, 1 kOhm sources included | at most 60 | 45.7 | nV/rtHz | tt cm=1 | 45.7 | 45.7 | met on the schematic |
+| Supply current at 1.2 V, 27 C, source common mode VDD | at most 2 | 0.99349 | mA | tt cm=1 | 0.99349 | 0.99349 | met on the schematic |
+| Model against transistors, 0.1% settling time | at most 15 | 7.202 | % | slow_cold | 0.82642 | 7.202 | met on the schematic |
+| THD, 1.6 Vppd at 10 kHz, source common mode swept rail to rail, model | at most -70 | -81.551 | dBc | slow_cold | -85.671 | -81.551 | met on the schematic (stretch) |
+| Supply current with PD high | at most 1 | 0.90015 | uA | fast_hot cm=0 | 0.0001142 | 0.90015 | met on the schematic |
+| Current into either input pin with PD high | at most 1 | 0.85445 | uA | fast_hot cm=1 | 6.1836e-06 | 0.85445 | met on the schematic |
+| Output common mode against VDD/2, worst over the source common-mode sweep | at most 10 | 5.2209 | mV | slow_cold | 0.31175 | 5.2209 | met on the schematic |
+| VDS - VDSAT of the adapter sinks, source common mode 0 V | at least 30 | 207.68 | mV | fast_hot | 207.68 | 269.89 | met on the schematic |
+| VDS - VDSAT of the adapter sinks, source common mode VDD | at least 30 | 36.907 | mV | fast_hot | 36.907 | 119.66 | met on the schematic |
+| Least adapter sink current, source common mode 0 V | at least 20 | 25.592 | uA | slow_cold | 25.592 | 49.949 | met on the schematic |
+| Recovery to 0.2 mV of Vod after a source-CM step of VDD in 10 ns, the worse edge | at most 1000 | 394.16 | ns | fast_hot | 292.59 | 394.16 | met on the schematic |
+| THD, 1.6 Vppd at 10 kHz, source common mode held fixed, transistors | at most -70 | -80.341 | dBc | slow_cold cm=1 | -85.705 | -80.341 | met on the schematic |
+| Phase margin of the output common-mode loop, the design's own bound | at least 55 | 62.135 | deg | tt cm=0 | 62.135 | 65.009 | met on the schematic |
+
+The stretch offset row at VDD/2 is met by 0.3%. A sigma from 30 samples carries about 13% of statistical
+uncertainty, and every change of the netlist deals the fixed seeds to the devices afresh: the same core
+read 0.64 and 0.79 mV in its own row with steering devices of two sizes that add no offset of their own.
 
 The drawn core alone (signoff/haarfa_input.toml) passed DRC with no error, matched in LVS, and the extracted
-core's own offset row read as below, with SIGNOFF PASS. The layout is 520 x 388 um (0.20 mm2), a first
+core's own offset row read as below, with SIGNOFF PASS. The layout is 525 x 413 um (0.217 mm2), a first
 placement in rows that leaves much of that area empty.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Offset sigma of the input stage alone (adapter and PMOS pair, drawn and extracted), referred to the source through the gain network's noise gain of 1.5; half the 2 mV budget's variance | at most 1.41 | 0.73822 | mV | tt cm=0.5, sigma of 30 samples | 0.51111 | 0.73822 | met |
+| Offset sigma of the input stage alone (adapter and PMOS pair, drawn and extracted), referred to the source through the gain network's noise gain of 1.5; half the 2 mV budget's variance | at most 1.41 | 0.78722 | mV | tt cm=0.5, sigma of 30 samples | 0.71905 | 0.78722 | met |
 
-The same run's noise bench printed 38.3 nV/rtHz at cm 0 and 43.7 at cm 0.5, which no row judges. The six
-corner crossings are in doc/crossings.md, from `make crossings`.
+The same run's noise bench printed 38.5 nV/rtHz at cm 0 and 44.0 at cm 0.5, which no row judges. The
+cm_step bench printed these recoveries, the peak differential error and the output CM excursion:
+
+| Corner | Rising edge | Falling edge | Peak Vod error | Output CM excursion |
+|---|---|---|---|---|
+| tt | 329 ns | 335 ns | 3.8 mV | 38 mV |
+| slow_cold | 285 ns | 293 ns | 4.3 mV | 51 mV |
+| fast_hot | 394 ns | 393 ns | 3.8 mV | 32 mV |
+
+Before this repair the same step took 2.5 us at tt, with 184 mV of peak error and the output CM 0.58 V
+away (an earlier version of the cm_step bench, which started from its operating point, on the circuit with the
+string in place and nothing else changed, extracted core, 2026-12-25). The six corner crossings
+are in doc/crossings.md, from `make crossings`.
 
 doc/datasheet.md sets these figures out per parameter, with the model's parameters, the error budget of
 offset, CMRR and gain, the input-pin current, the power-down currents and the area.
@@ -140,20 +160,26 @@ fail. tests/faults/make_patches.py writes the patches from the current sources.
 
 | Fault | Patch | Caught by | In the CI run |
 |---|---|---|---|
-| adapter_inputs_swapped | the error amplifier's inputs and VREF exchanged in haarfa_input, schematic and layout | function_tt | gain -0.055 at tt, cm 1 |
-| halved_cc | Cc of both output stages drawn at half its area (2.35 pF) | pm_dm | 32.6 deg at fast_hot, cm 0; every run below 50 |
+| adapter_inputs_swapped | the error amplifier's inputs and VREF exchanged in haarfa_input, schematic and layout | function_tt | gain 1.9861 at tt, cm 0, every cm below 1.99 |
+| halved_cc | Cc of both output stages drawn at half its area (2.35 pF) | pm_dm | 36.1 deg at fast_hot, cm 0; every run below 50 |
 | pair_device_crossed | one pair device of the core's array drawn on the other side | LVS of haarfa_input | no match |
 
-The halved Cc also moves the model's settling time. `make model-fault` runs the model bench at tt on a copy
-with the patch applied (run of 2026-12-25, extracted core):
+The swapped inputs are now caught by a narrow margin (the gain 0.6% low, against -0.055 V/V before the
+slew boost). The patch swaps the four main devices of the error amplifier but not the boost's sense unit,
+which still compares the gates with VREF. Where the faulty loop then settles was not traced.
+
+The halved Cc also moves the model's settling time. `make model-fault` runs the model bench and the loop
+gains at tt on a copy with the patch applied (run of 2026-12-25, extracted core); the product's figures are
+those of the make test run above:
 
 | Settling at tt, model / transistors | cm 0 | cm 0.5 | cm 1 |
 |---|---|---|---|
-| Product | 215.1 / 218.2 ns | 180.3 / 180.9 ns | 181.0 / 181.6 ns |
-| halved_cc | 259.7 / 257.3 ns | 224.1 / 222.1 ns | 222.4 / 221.1 ns |
+| Product | 167.8 / 174.4 ns | 172.3 / 177.8 ns | 175.8 / 180.8 ns |
+| halved_cc | 214.2 / 214.2 ns | 217.2 / 216.9 ns | 220.0 / 219.8 ns |
 
-The same run of the faulty copy gave pm_dm of 34.3 to 39.0 degrees at tt, and the model still agreed with
-the transistors within 0.91%.
+The same run of the faulty copy gave pm_dm of 38.8 to 40.7 degrees at tt, and pm_cm of 54.8 to 55.5
+degrees, under the project's own 55-degree row at cm 0.5 and 1, because the CM loop crosses over higher
+with the smaller Cc. The model agreed with the faulty transistors within 0.13%.
 
 HAARFA has no synthesised logic: PD is a static level decoded by transistor inverters, so the project has
 no logic bench, no OpenROAD flow and no logic fault.
@@ -181,8 +207,8 @@ Longer runs, outside CI:
 
 | Command | What it does |
 |---|---|
-| `make crossings` | step, dc, loops and startup at the six corner crossings that the ranges allow; results in doc/crossings.md |
-| `make review` | The design review's runs: the pair-gate pole with the pair's operating point, the gain network's resistors, and the dc samples with mismatch on the sinks only |
+| `make crossings` | step, dc, loops, startup, cm_step and swing at the six corner crossings that the ranges allow; results in doc/crossings.md |
+| `make review` | The design review's runs: the pair-gate pole with the pair's operating point, the gain network's resistors, the dc samples with mismatch on the sinks only, the idle currents of the slew boost and the tail steering with the gate CM error against CTL, and source-CM steps of a tenth, a quarter and half of VDD |
 | `make model-fault` | The model bench and the loop gains at tt on a copy with the halved-Cc fault; succeeds when pm_dm misses |
 | `make pictures` | Redraws layout/haarfa_input.png from the layout script |
 | `make plots` | Redraws the datasheet's plots in doc/ from the runs of the last `make test` (matplotlib in build/venv) |
@@ -197,7 +223,7 @@ The pins and their electrical characteristics are in doc/datasheet.md.
 |---|---|
 | spice/ | One hand-written subcircuit a file: haarfa_bias, haarfa_input (adapter and PMOS pair), haarfa_fold, haarfa_out, haarfa_cmfb, haarfa_gain, and the top cell haarfa |
 | layout/ | haarfa_input.py, the klayout.db script that draws the core into build/layout/, and a picture of it |
-| bench/ | ngspice testbenches (step, dc, loops, startup, noise, supply, core, gate_pole, gain_network), the scripts that read two of them (noise_shares.py, startup_working.py), and the model bench: model.py, its measurements model_measure.py and its block decks model_range.sp and model_stage.sp |
+| bench/ | ngspice testbenches (step, dc, loops, startup, noise, supply, cm_step, swing, core, gate_pole, gain_network, boost_idle), the scripts that read four of them (noise_shares.py, startup_working.py, cm_step.py, swing.py), and the model bench: model.py, its measurements model_measure.py and its block decks model_range.sp and model_stage.sp |
 | model/ | haarfa.sv, the real-number model, and haarfa_tb.sv, its self-checking testbench |
 | signoff/ | haarfa.toml (the amplifier, with the core extracted) and haarfa_input.toml (the core alone), equal copies of the specification's locked limits, pending, and crossings/ for `make crossings` |
 | review/ | sink_mismatch.py, the run with mismatch on the sinks only |
@@ -205,7 +231,8 @@ The pins and their electrical characteristics are in doc/datasheet.md.
 | doc/ | datasheet.md with its plots (made by plots.py), design_review.rst, crossings.md, and notes/ on each design failure met |
 
 The benches feed the inputs through 1 kOhm per side with 2 ns edges, load each output with 2 pF, take
-IBIAS from its own source and set the source common mode as cm times VDD. The schematics of the blocks
+IBIAS from its own source and set the source common mode as cm times VDD. cm_step moves the source common
+mode itself with 10 ns edges, and swing drives a 10 kHz sine. The schematics of the blocks
 that are not drawn carry their estimated wire loads as explicit capacitors. The drawn core has none,
 because every row simulates its extracted layout. Benches read the sink and tail currents through
 replicas of the kit devices at the core's node voltages, because the extracted devices carry no names.

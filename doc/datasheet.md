@@ -35,8 +35,8 @@ offset.
 ## Electrical characteristics
 
 Every figure below is from one run of `make test` on 2026-12-25 (signoff 1.6c, both configurations SIGNOFF
-PASS), which `.ci/run` in a fresh clone repeated with the same tables, unless the text says otherwise. "Extracted core" means the input stage haarfa_input simulated from its
-extracted layout (capacitance only) and the other blocks from their schematics with estimated wire loads.
+PASS), unless the text says otherwise. "Extracted core" means the input stage haarfa_input simulated from
+its extracted layout (capacitance only) and the other blocks from their schematics with estimated wire loads.
 "Model" means the real-number model, whose parameters the model bench takes from block runs of that same
 circuit at the same corner. Typical is tt with the source CM at VDD/2 where the row sweeps the CM, worst is
 over tt, slow_cold (ss, 1.08 V, -40 C) and fast_hot (ff, 1.32 V, 105 C) and the source CMs 0, VDD/2 and VDD
@@ -44,44 +44,65 @@ that the row names. Mismatch rows are 30 fixed-seed samples at tt.
 
 | Parameter | Limit | Typical | Worst | Worst at | Source | Bench |
 |---|---|---|---|---|---|---|
-| Closed-loop gain at tt | 1.99 to 2.01 V/V | 1.9948 | 1.9943 | tt, cm 0 | extracted core | step |
-| Closed-loop gain, every corner | 1.9 to 2.1 V/V | 1.9948 | 1.9158 | fast_hot, cm 0 | extracted core | step |
-| 0.1% settling, 0.8 Vppd output step | at most 250 ns | 180.9 ns | 225.2 ns | fast_hot, cm 0 | extracted core | step |
-| Offset sigma, source CM 0 V | at most 2 mV | 0.78 mV | 0.78 mV | tt, 30 samples | extracted core | dc |
-| Offset sigma, source CM VDD/2 | at most 2 mV | 0.97 mV | 0.97 mV | tt, 30 samples | extracted core | dc |
-| Offset sigma, source CM VDD | at most 3.5 mV | 1.29 mV | 1.29 mV | tt, 30 samples | extracted core | dc |
-| Offset sigma at VDD/2 (stretch) | at most 1 mV | 0.97 mV | 0.97 mV | tt, 30 samples | extracted core | dc |
-| DC CMRR, source CM 0 V to VDD, each sample | at least 48 dB | 65.5 dB (median) | 53.2 dB | tt, sample 28 | extracted core | dc |
-| Gain change over source CM 0 V to VDD | at most 0.3% | 0.041% | 0.217% | fast_hot | extracted core | dc |
-| Phase margin, differential loop | at least 50 deg | 58.0 deg | 53.7 deg | fast_hot, cm 0 | extracted core | loops |
-| Phase margin, adapter loop | at least 50 deg | 61.5 deg | 56.5 deg | slow_cold, cm 1 | extracted core | loops |
-| Phase margin, output CM loop | at least 50 deg | 61.9 deg | 61.4 deg | tt, cm 0 | extracted core | loops |
+| Closed-loop gain at tt | 1.99 to 2.01 V/V | 1.9979 | 1.9978 | tt, cm 1 | extracted core | step |
+| Closed-loop gain, every corner | 1.9 to 2.1 V/V | 1.9979 | 1.9586 | fast_hot, cm 1 | extracted core | step |
+| 0.1% settling, 0.8 Vppd output step | at most 250 ns | 177.8 ns | 185.8 ns | fast_hot, cm 1 | extracted core | step |
+| Offset sigma, source CM 0 V | at most 2 mV | 0.93 mV | 0.93 mV | tt, 30 samples | extracted core | dc |
+| Offset sigma, source CM VDD/2 | at most 2 mV | 1.00 mV | 1.00 mV | tt, 30 samples | extracted core | dc |
+| Offset sigma, source CM VDD | at most 3.5 mV | 1.20 mV | 1.20 mV | tt, 30 samples | extracted core | dc |
+| Offset sigma at VDD/2 (stretch) | at most 1 mV | 0.997 mV | 0.997 mV | tt, 30 samples | extracted core | dc |
+| DC CMRR, source CM 0 V to VDD, each sample | at least 48 dB | 64.9 dB (median) | 55.7 dB | tt, sample 30 | extracted core | dc |
+| Gain change over source CM 0 V to VDD | at most 0.3% | 0.005% | 0.009% | fast_hot | extracted core | dc |
+| Phase margin, differential loop | at least 50 deg | 62.4 deg | 58.7 deg | fast_hot, cm 0 | extracted core | loops |
+| Phase margin, adapter loop | at least 50 deg | 61.2 deg | 56.0 deg | slow_cold, cm 1 | extracted core | loops |
+| Phase margin, output CM loop | at least 50 deg, own bound 55 | 62.2 deg | 62.1 deg | tt, cm 0 | extracted core | loops |
 | Start-up after power-down | working | working | working | every corner and CM | extracted core | startup |
-| Input noise at 100 kHz, source CM VDD | at most 60 nV/rtHz | 45.4 nV/rtHz | 45.4 nV/rtHz | tt only | extracted core | noise |
-| Supply current, 1.2 V, 27 C | at most 2 mA | 0.98 mA | 0.98 mA | tt only | extracted core | supply |
-| Model against transistors, 0.1% settling | at most 15% | 1.4% | 2.2% | slow_cold | model and extracted core | model |
-| THD, 1.6 Vppd at 10 kHz, CM swept (stretch) | at most -70 dBc | -81.2 dBc | -72.0 dBc | fast_hot | model | model |
-| Supply current with PD high | at most 1 uA | 0.006 uA | 0.89 uA | fast_hot, cm 0 | extracted core | startup |
-| Current into either input pin, PD high | at most 1 uA | 0.008 uA | 0.86 uA | fast_hot, cm 1 | extracted core | startup |
-| Output CM against VDD/2, over the CM sweep | at most 10 mV | 3.9 mV | 5.2 mV | slow_cold | extracted core | dc |
-| Sink VDS - VDSAT, source CM 0 V | at least 30 mV | 245 mV | 208 mV | fast_hot | extracted core | dc |
-| Sink VDS - VDSAT, source CM VDD | at least 30 mV | 79 mV | 39 mV | fast_hot | extracted core | dc |
-| Least sink current, source CM 0 V | at least 20 uA | 37.5 uA | 25.0 uA | slow_cold | extracted core | dc |
-| Input stage alone, offset sigma at the source | at most 1.41 mV | 0.74 mV | 0.74 mV | tt, cm 0.5, 30 samples | extracted core alone | core |
+| Input noise at 100 kHz, source CM VDD | at most 60 nV/rtHz | 45.7 nV/rtHz | 45.7 nV/rtHz | tt only | extracted core | noise |
+| Supply current, 1.2 V, 27 C | at most 2 mA | 0.99 mA | 0.99 mA | tt only | extracted core | supply |
+| Model against transistors, 0.1% settling | at most 15% | 3.8% | 7.2% | slow_cold | model and extracted core | model |
+| THD, 1.6 Vppd at 10 kHz, CM swept (stretch) | at most -70 dBc | -85.7 dBc | -81.6 dBc | slow_cold | model | model |
+| Supply current with PD high | at most 1 uA | 0.006 uA | 0.90 uA | fast_hot, cm 0 | extracted core | startup |
+| Current into either input pin, PD high | at most 1 uA | 0.008 uA | 0.85 uA | fast_hot, cm 1 | extracted core | startup |
+| Output CM against VDD/2, over the CM sweep | at most 10 mV | 3.8 mV | 5.2 mV | slow_cold | extracted core | dc |
+| Sink VDS - VDSAT, source CM 0 V | at least 30 mV | 244 mV | 208 mV | fast_hot | extracted core | dc |
+| Sink VDS - VDSAT, source CM VDD | at least 30 mV | 78 mV | 37 mV | fast_hot | extracted core | dc |
+| Least sink current, source CM 0 V | at least 20 uA | 37.6 uA | 25.6 uA | slow_cold | extracted core | dc |
+| Recovery after a source-CM step of VDD, worse edge | at most 1000 ns | 335 ns | 394 ns | fast_hot | extracted core | cm_step |
+| THD, 1.6 Vppd at 10 kHz, source CM held fixed | at most -70 dBc | -85.2 dBc | -80.3 dBc | slow_cold, cm 1 | extracted core | swing |
+| Input stage alone, offset sigma at the source | at most 1.41 mV | 0.79 mV | 0.79 mV | tt, cm 0.5, 30 samples | extracted core alone | core |
 
-The six rows from the power-down supply current to the least sink current are the project's own rows. The last row is the drawn core's own
-configuration (signoff/haarfa_input.toml), with the same run's DRC (no error) and LVS (match). The thd
-figure is the model's alone: no transistor run of that record exists.
+The rows from the power-down supply current onwards, but the last, are the project's own rows, as is the
+55-degree bound of the output CM loop. The last row is the drawn core's own configuration
+(signoff/haarfa_input.toml), with the same run's DRC (no error) and LVS (match). The stretch offset row is
+met by 0.3%, inside the statistical uncertainty of a sigma from 30 samples (about 13%).
+
+At the six corner crossings (doc/crossings.md, `make crossings`) the full-swing THD misses -70 dBc at 105 C
+and 1.08 V: -64.1 dBc at ff and -64.2 at fs, both at source CM VDD. There the outputs come within 0.14 V of
+each rail and the first-stage output swings across most of the room between its two cascodes. This case is
+open in signoff/pending with its attempts.
 
 The model bench printed these settling times (0.1% of the 0.8 Vppd step, the worse of the two edges):
 
 | Corner | cm 0 transistors / model | cm 0.5 transistors / model | cm 1 transistors / model | Worst error |
 |---|---|---|---|---|
-| tt | 218.2 / 215.1 ns | 180.9 / 180.3 ns | 181.6 / 181.0 ns | 1.44% |
-| slow_cold | 184.2 / 180.1 ns | 184.6 / 182.4 ns | 185.4 / 183.8 ns | 2.23% |
-| fast_hot | 225.2 / 226.7 ns | 180.7 / 181.5 ns | 182.0 / 183.1 ns | 0.67% |
+| tt | 174.4 / 167.8 ns | 177.8 / 172.3 ns | 180.8 / 175.8 ns | 3.8% |
+| slow_cold | 174.3 / 161.7 ns | 175.6 / 165.3 ns | 178.0 / 168.2 ns | 7.2% |
+| fast_hot | 175.4 / 174.0 ns | 180.7 / 179.5 ns | 185.8 / 185.6 ns | 0.8% |
 
 ![Step response](step_response.png)
+
+A source-CM step from 0 to VDD and back, 10 ns edges at Vid = 0.1 V, recovered to 0.2 mV of Vod within the
+times below (cm_step bench of the same run). `make review` ran the same bench with steps of a tenth, a
+quarter and half of VDD (2026-12-25, extracted core): 121 to 148 ns, 149 to 253 ns and 197 to 287 ns over
+the three corners.
+
+| Corner | Rising edge | Falling edge | Peak Vod error | Output CM excursion |
+|---|---|---|---|---|
+| tt | 329 ns | 335 ns | 3.8 mV | 38 mV |
+| slow_cold | 285 ns | 293 ns | 4.3 mV | 51 mV |
+| fast_hot | 394 ns | 393 ns | 3.8 mV | 32 mV |
+
+![Source-CM step](cm_step.png)
 
 ## Model parameters
 
@@ -93,20 +114,24 @@ that the fit implies.
 
 | Parameter | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| DC loop gain T0 | 729 (57.3 dB) | 1067 (60.6 dB) | 369 (51.4 dB) |
-| First pole p1 | 11.5 kHz | 8.4 kHz | 21.0 kHz |
-| Second pole p2 | 12.2 MHz | 12.1 MHz | 12.3 MHz |
-| Zero z | -298 MHz | 239 MHz | -83 MHz |
-| Pair transconductance | 0.895 mS | 1.048 mS | 0.756 mS |
-| First-stage limiting current | 85.8 uA | 81.6 uA | 87.0 uA |
+| DC loop gain T0 | 1025 (60.2 dB) | 1475 (63.4 dB) | 525 (54.4 dB) |
+| First pole p1 | 8.3 kHz | 6.2 kHz | 14.8 kHz |
+| Second pole p2 | 13.4 MHz | 14.1 MHz | 12.9 MHz |
+| Zero z | 215 MHz | 90 MHz | -240 MHz |
+| Pair transconductance | 0.908 mS | 1.069 mS | 0.761 mS |
+| First-stage limiting current | 86.5 uA | 83.4 uA | 87.2 uA |
 | Equivalent Miller capacitance | 5.7 pF | 6.2 pF | 5.2 pF |
-| Differential slew rate | 15.1 V/us | 13.1 V/us | 16.8 V/us |
-| Adapter loop crossover | 3.2 MHz | 3.9 MHz | 2.5 MHz |
-| Output CM loop crossover | 1.2 MHz | 1.1 MHz | 1.2 MHz |
-| Source CM over which the adapter holds | -0.15 to 1.25 VDD | -0.125 to 1.25 VDD | -0.075 to 1.25 VDD |
+| Differential slew rate | 15.2 V/us | 13.4 V/us | 16.8 V/us |
+| Adapter loop crossover | 3.2 MHz | 3.8 MHz | 2.5 MHz |
+| Output CM loop crossover | 1.3 MHz | 1.1 MHz | 1.2 MHz |
+| Source CM over which the adapter holds | -0.125 to 1.25 VDD | -0.125 to 1.25 VDD | 0.05 to 1.25 VDD |
 
 The adapter holds where it still takes up more than half of a CM change at the summing nodes. The block
-run sweeps the source CM from -0.25 to 1.25 of VDD, so 1.25 is the end of the sweep, not a limit found.
+run sweeps the source CM from -0.25 to 1.25 of VDD, so 1.25 is the end of the sweep, not a limit found. At
+fast_hot the lower end now lies just above 0 V: there the sinks carry about 50 uA with CTL near 0.076 V,
+the error amplifier's output mirror is in triode and the adapter's DC loop gain is 14 dB, which is the
+region that signoff/pending keeps open for the gain-4 work. The gate CM is still within 8 mV of VREF at
+source CM 0 there (startup bench).
 
 ![Loop gains](loop_gains.png)
 
@@ -116,63 +141,70 @@ run sweeps the source CM from -0.25 to 1.25 of VDD, so 1.25 is the end of the sw
 
 The offset rows are the sigma of 30 mismatch samples of the whole amplifier. The drawn core's own row
 simulates the input stage alone (adapter and pair) with the same seeds, and the design review's sinks-only
-run (`make review`, schematic) keeps mismatch on the adapter sinks and their resistors only. The rest is
-what the whole amplifier adds beyond the input stage (folding stage, output stages, CM loop, gain-network
-resistors), taken as the root of the difference of the squares.
+run (`make review`, schematic, 2026-12-25) keeps mismatch on the adapter sinks and their resistors only. The
+rest is what the whole amplifier adds beyond the input stage (folding stage, output stages, CM loop,
+gain-network resistors), taken as the root of the difference of the squares.
 
 | Contribution, sigma at tt | cm 0 | cm 0.5 | cm 1 | Run |
 |---|---|---|---|---|
 | Adapter sinks and their resistors only | 0.33 mV | 0.51 mV | 0.61 mV | make review (schematic) |
-| Input stage alone, sinks included | 0.51 mV | 0.74 mV | not run | core row, make test run |
-| Rest of the amplifier | 0.59 mV | 0.64 mV | not known | difference of the two rows |
-| Whole amplifier | 0.78 mV | 0.97 mV | 1.29 mV | dc, make test run |
+| Input stage alone, sinks included | 0.72 mV | 0.79 mV | not run | core row, make test run |
+| Rest of the amplifier | 0.58 mV | 0.61 mV | not known | difference of the two rows |
+| Whole amplifier | 0.93 mV | 1.00 mV | 1.20 mV | dc, make test run |
+
+Each of these sigmas comes from 30 samples, so it carries about 13% of statistical uncertainty, and a change
+of the netlist deals the fixed seeds to the devices afresh. The input stage alone read 0.51 and 0.74 mV
+before this revision and 0.64 and 0.79 mV with two sizes of the tail steering, whose own mismatch adds
+about 10 uV.
 
 A further term is systematic and lies outside the amplifier: the input-pin current flows through each side's
-source resistance, so an imbalance dRs between the two sides adds dRs x Iin to the input offset. At tt this
-is 0.11 mV per ohm at source CM 0 V and 0.19 mV per ohm at VDD, and at fast_hot up to 0.23 mV per ohm
-(pin currents from the dc bench of the make test run). A bridge whose two output resistances differ by 5 ohm
-thus adds up to about 1 mV at a source CM of VDD. The benches drive both sides through exactly 1 kOhm, so
-no row includes it.
+source resistance, so an imbalance dRs between the two sides adds dRs x Iin to the input offset. At tt
+this is 0.07 mV per ohm at source CM 0 V and 0.15 mV per ohm at VDD, and at fast_hot up to 0.18 mV per ohm
+(pin currents from the dc bench of the make test run). A bridge whose two output resistances differ by
+5 ohm thus adds up to about 0.9 mV at a source CM of VDD. The benches drive both sides through exactly
+1 kOhm, so no row includes it.
 
 ![Offset against source CM](offset_samples.png)
 
 ### CMRR
 
-With no mismatch the offset does not move over the source CM: the dc bench at tt without samples
-(`signoff sim` of 2026-12-25, extracted core) printed 173.7 dB, which is the limit of the simulation's
-precision. The CMRR row is therefore set by mismatch. Its worst sample, 53.2 dB, moves the offset by
-2.6 mV over the 1.2 V sweep. The sinks-only run gives 0.39 mV sigma of that change, so most of the CM
-dependence comes from the sinks and the shift resistors, whose currents rise with the source CM.
+With no mismatch the offset does not move over the source CM: the dc bench at tt without samples (make test
+run, extracted core) printed 178.5 dB, which is the limit of the simulation's precision. The CMRR row is
+therefore set by mismatch. Its worst sample, 55.7 dB, moves the offset by 2.0 mV over the 1.2 V sweep.
+The sinks-only run gives 0.39 mV sigma of that change, so most of the CM dependence comes from the sinks
+and the shift resistors, whose currents rise with the source CM.
 
-The source imbalance adds dRs x dIin, where dIin is the change of the pin current over the sweep: 304 uA at
-tt and 355 uA at fast_hot. One ohm of imbalance alone limits the CMRR to 20 log10(1.2 V / 0.30 mV) = 72 dB
-at tt, and 10 ohm to 52 dB.
+The source imbalance adds dRs x dIin, where dIin is the change of the pin current over the sweep: 224 uA at
+tt and 262 uA at fast_hot. One ohm of imbalance alone limits the CMRR to 20 log10(1.2 V / 0.22 mV) = 75 dB
+at tt, and 10 ohm to 55 dB.
 
 ### Gain error
 
-The gain is set by the resistor ratio Rf / (Rs + Rin), with Rs the bridge's 1 kOhm, which does not follow
-the kit's rppd corners. The review run `gain_network` (`make review`, schematic of the gain network alone)
-printed Rin and Rf, and the model bench's fit gives the loop gain T0 at cm 0.5.
+The gain is set by the resistor ratio Rf / (Rs + Rin + Rx), with Rs the bridge's 1 kOhm, which does not
+follow the kit's rppd corners. The review run `gain_network` (`make review`, schematic of the gain network
+alone, 2026-12-25) printed Rin + Rx and Rf, and the model bench's fit gives the loop gain T0 at cm 0.5.
 
 | Term at cm 0.5 | tt | slow_cold | fast_hot | Run |
 |---|---|---|---|---|
-| Rin, Rf | 1500.6, 4997.2 Ohm | 1634.6, 5443.9 Ohm | 1371.8, 4568.2 Ohm | gain_network |
-| Ratio Rf / (1 kOhm + Rin) | 1.9984 | 2.0663 | 1.9260 | gain_network |
-| Finite loop gain, T0 / (1 + T0) | -0.137% | -0.094% | -0.270% | model bench fit |
-| Ratio times T0 / (1 + T0) | 1.9957 | 2.0644 | 1.9208 | from the two above |
-| Measured closed-loop gain | 1.9948 | 2.0638 | 1.9189 | step, make test run |
-| Remainder, not run apart | -0.044% | -0.026% | -0.10% | difference |
+| Rin + Rx, Rf | 4002, 10006 Ohm | 4360, 10899 Ohm | 3659, 9147 Ohm | gain_network |
+| Ratio Rf / (1 kOhm + Rin + Rx) | 2.0002 | 2.0336 | 1.9634 | gain_network |
+| Finite loop gain, T0 / (1 + T0) | -0.098% | -0.068% | -0.190% | model bench fit |
+| Ratio times T0 / (1 + T0) | 1.9983 | 2.0322 | 1.9597 | from the two above |
+| Measured closed-loop gain | 1.9979 | 2.0319 | 1.9587 | step, make test run |
+| Remainder, not run apart | -0.020% | -0.015% | -0.049% | difference |
 
 The spread over corners is almost all the rppd sheet resistance against the fixed source resistance
 (234 to 286 Ohm/sq over the res corners), so a bridge whose own resistance tracks rppd would see far
-less. The remainder was not split further in any run. The gain change with source CM (0.22% at fast_hot)
-comes on top.
+less. With the string the source is a fifth of the input branch, against two fifths before, so the spread
+is 1.963 to 2.034 against 1.926 to 2.066. The remainder was not split further in any run. The gain change
+with source CM (0.009% at fast_hot) comes on top.
 
 Two terms come from outside the amplifier. A change of the source resistance changes the gain by
--dRs / (Rs + Rin), which is -0.04% per ohm. The mismatch of Rin and Rf between the two sides is not
-measured in a row: the dc bench reads the gain of each sample only as its change over the CM sweep. An
-estimate from the kit's rppd matching (15 nm over the root of the area) gives 0.09% sigma for Rin
-(7 x 40.2 um) and 0.05% for Rf (7 x 134.5 um), which makes about 0.05% sigma of the differential gain.
+-dRs / (Rs + Rin + Rx), which is -0.02% per ohm. The mismatch of Rin, Rx and Rf between the two sides is
+not measured in a row: the dc bench reads the gain of each sample only as its change over the CM sweep. An
+estimate from the kit's rppd matching (15 nm over the root of the area) gives 0.077% sigma for one 2 kOhm
+unit (7 x 53.7 um), 0.055% for Rin + Rx and 0.035% for Rf, which makes about 0.04% sigma of the
+differential gain.
 
 ## Input-pin current
 
@@ -181,53 +213,61 @@ flows from the source into the pin.
 
 | Source CM | 0 V | VDD/4 | VDD/2 | 3 VDD/4 | VDD |
 |---|---|---|---|---|---|
-| tt | -112.9 uA | -37.1 uA | 38.8 uA | 114.8 uA | 190.8 uA |
-| slow_cold | -100.7 uA | -36.7 uA | 27.4 uA | 91.5 uA | 155.7 uA |
-| fast_hot | -125.3 uA | -38.0 uA | 51.1 uA | 140.3 uA | 229.6 uA |
+| tt | -73.0 uA | -17.2 uA | 38.7 uA | 94.6 uA | 150.6 uA |
+| slow_cold | -66.8 uA | -20.0 uA | 27.0 uA | 74.0 uA | 121.0 uA |
+| fast_hot | -78.5 uA | -14.3 uA | 51.6 uA | 117.7 uA | 183.9 uA |
 
 ![Input-pin current](pin_current.png)
 
 ## Power-down
 
 With PD high every bias line is off, the output stages' sources are switched off and O1 is pulled to VSS,
-so each output settles at the far source's voltage through Rf, Rin and Rs. The startup deck at tt, run
-once on 2026-12-25 with two extra measures of the outputs, read 0.01 mV at source CM 0 V and 1.19992 V at
-VDD. The startup bench of the make test run read these currents in the last microsecond before PD is released
-(extracted core).
+so each output settles at the far source's voltage through Rf, Rx, Rin and Rs. The slew boost's sense node
+is held at VSS and its PMOS side is stacked off. The startup bench of the make test run read these currents
+in the last microsecond before PD is released (extracted core).
 
 | Current with PD high | tt, cm 0 / 0.5 / 1 | slow_cold, worst | fast_hot, cm 0 / 0.5 / 1 |
 |---|---|---|---|
-| Supply | 0.008 / 0.006 / 0.004 uA | 0.0004 uA | 0.89 / 0.79 / 0.52 uA |
-| Either input pin | 0.002 / 0.008 / 0.013 uA | 0.0001 uA | 0.14 / 0.59 / 0.86 uA |
+| Supply | 0.008 / 0.006 / 0.005 uA | 0.0004 uA | 0.90 / 0.81 / 0.61 uA |
+| Either input pin | 0.002 / 0.008 / 0.013 uA | 0.0001 uA | 0.14 / 0.58 / 0.85 uA |
 
 ## Noise
 
 ![Noise spectrum](noise_spectrum.png)
 
-The noise bench of the make test run printed 45.4 nV/rtHz at 100 kHz with the source CM at VDD, 43.7 at VDD/2
-and 38.3 at 0 V (tt, extracted core, the 1 kOhm sources included). The largest shares are the eight
-degeneration resistors of the adapter sinks (10.5 nV/rtHz each), the two degeneration resistors of the
-extra currents Ie (8.9 each) and the folding sinks (8.8 each). The extracted core's devices carry
-extraction's numbers, so the plot names them with their sizes.
+The noise bench of the make test run printed 45.7 nV/rtHz at 100 kHz with the source CM at VDD, 44.0 at VDD/2
+and 38.5 at 0 V (tt, extracted core, the 1 kOhm sources included). The largest shares are the eight
+degeneration resistors of the adapter sinks (10.5 nV/rtHz each), the two folding sinks (9.1 each) and
+the two degeneration resistors of the extra currents Ie (8.9 each). The string adds resistor noise at the source side and the
+0.33 kOhm shift resistors take about as much away, so the total is within 0.3 nV/rtHz of the 45.4 of the
+former network. The extracted core's devices carry extraction's numbers, so the plot names them with their
+sizes.
 
 ## Distortion
 
 ![THD record spectrum](thd_spectrum.png)
 
-The THD is the model's: a 1 ms record of 1.6 Vppd at 10 kHz while the source CM goes from 0 V to VDD and
-back, harmonics 2 to 10. The model carries the first stage's tanh and the output stage's swing, which it
-takes from the closed-loop static transfer of the block run (the incremental gain falls as the output
+The THD row is the model's: a 1 ms record of 1.6 Vppd at 10 kHz while the source CM goes from 0 V to VDD
+and back, harmonics 2 to 10. The model carries the first stage's tanh and the output stage's swing, which
+it takes from the closed-loop static transfer of the block run (the incremental gain falls as the output
 nears the rails), and the gain and offset against source CM from the same run. Between the loop runs at
 cm 0, 0.5 and 1 it interpolates the loop parameters linearly. It does not carry the mismatch offset or
 any distortion of the gain network.
 
+The transistors were run for three periods of the same signal with the source CM held at 0, VDD/2 and VDD
+(swing bench, THD of the last two periods). They read -84.8 to -85.7 dBc at tt, -80.3 to -81.2 at
+slow_cold and -81.8 to -82.1 at fast_hot, so the case of source CM 0 at fast_hot, which read -53.8 dBc
+with the former network, is now the best of the three at that corner. The model's swept record reads
+-85.7, -81.6 and -82.1 dBc at the same corners. The model's THD at a fixed source CM is not compared with
+the transistors yet.
+
 ## Area
 
-The drawn core (haarfa_input) is 520.1 x 388.4 um, 0.202 mm2, a first placement in rows that leaves much
-of it empty: its devices take 26,700 um2, so the layout is 7.6 times its device area. The other blocks,
-not drawn yet, take 23,500 um2 of device area by their schematics (sum of W x L of every MOS, rppd and
-MIM device; the two output stages 8,550 um2, the folding stage 9,490, the gain network 2,450, the CM loop
-2,400, the bias 610). At the core's ratio the whole amplifier would be about 0.38 mm2, and at a ratio of
-3 about 0.15 mm2. Area is reported here and binds nothing.
+The drawn core (haarfa_input) is 525.1 x 412.6 um, 0.217 mm2 (make test run), a first placement in rows that
+leaves much of it empty: its devices take 26,700 um2, so the layout is 8.1 times its device area. The other
+blocks, not drawn yet, take 26,300 um2 of device area by their schematics (sum of W x L of every MOS, rppd
+and MIM device; the two output stages 8,570 um2, the folding stage 9,490, the gain network 5,260, the CM
+loop 2,400, the bias 610). At the core's ratio the whole amplifier would be about 0.43 mm2, and at a ratio
+of 3 about 0.16 mm2. Area is reported here and binds nothing.
 
 ![Core layout](../layout/haarfa_input.png)
