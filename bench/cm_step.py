@@ -15,13 +15,7 @@ WINDOW = 0.2e-6
 
 
 def read(path):
-    rows = [line.split() for line in Path(path).read_text().splitlines() if line.strip()]
-    if not rows or any(len(row) != 4 for row in rows):
-        raise measure.MeasureError(f"{path} does not hold the columns time vod time ocm")
-    try:
-        table = [[float(x) for x in row] for row in rows]
-    except ValueError as error:
-        raise measure.MeasureError(f"{path}: {error}") from None
+    table = measure.wrdata_rows(path, 4, "time vod time ocm")
     return [row[0] for row in table], [row[1] for row in table], [row[3] for row in table]
 
 

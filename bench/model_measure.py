@@ -1,11 +1,25 @@
-"""Measurements of the model bench: settling time, THD, the loop-gain fit and crossovers, on plain lists."""
+"""Measurements of the model, cm_step and swing benches: records, settling time, THD, the loop-gain fit and crossovers."""
 
 import cmath
 import math
+from pathlib import Path
 
 
 class MeasureError(ValueError):
     pass
+
+
+# records
+
+def wrdata_rows(path, columns, names):
+    """The rows of a wrdata file as floats, each with exactly `columns` values (named in `names` for errors)."""
+    rows = [line.split() for line in Path(path).read_text().splitlines() if line.strip()]
+    if not rows or any(len(row) != columns for row in rows):
+        raise MeasureError(f"{path} does not hold the columns {names}")
+    try:
+        return [[float(x) for x in row] for row in rows]
+    except ValueError as error:
+        raise MeasureError(f"{path}: {error}") from None
 
 
 # settling

@@ -12,13 +12,7 @@ START, PERIOD, PERIODS = 100e-6, 100e-6, 2
 
 
 def read(path):
-    rows = [line.split() for line in Path(path).read_text().splitlines() if line.strip()]
-    if not rows or any(len(row) != 2 for row in rows):
-        raise measure.MeasureError(f"{path} does not hold the columns time vod")
-    try:
-        table = [[float(x) for x in row] for row in rows]
-    except ValueError as error:
-        raise measure.MeasureError(f"{path}: {error}") from None
+    table = measure.wrdata_rows(path, 2, "time vod")
     return [row[0] for row in table], [row[1] for row in table]
 
 
