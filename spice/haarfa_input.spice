@@ -89,7 +89,7 @@ XPA7 VSS GN EAS VDD sg13_lv_pmos w=20u l=2u ng=2                 ; as XPA6
 
 * up boost into CTL, two thresholds so that it carries nothing near balance
 XNTU BSU VBN VSS VSS sg13_lv_nmos w=15u l=4u ng=2                ; 7.5 uA, 3/4 of the VBN unit
-XNDU BSU BSU VSS VSS sg13_lv_nmos w=1u l=4u                      ; narrow and long, it leaked 0.2 uA at 40 mV at fast_hot as 2/1
+XNDU BSU BSU VSS VSS sg13_lv_nmos w=1u l=4u                      ; narrow and long, as 2/1 with a 12/1 mirror it conducted at the working point at 105 C
 XNMU BPU BSU VSS VSS sg13_lv_nmos w=6u l=4u                      ; 1:6
 XPBL BPU VBP SPU VDD sg13_lv_pmos w=4u l=1u                      ; 1 uA, absorbs what XNMU leaks inside the dead zone
 XPDU BPU BPU SPU VDD sg13_lv_pmos w=4u l=0.5u
