@@ -84,7 +84,8 @@ the source CM goes from 0 to VDD and back, and prints its THD.
 ## Results
 
 The figures below are those of one run of `make test` on 2026-12-25, which ends in `signoff run` on both
-configurations (signoff 1.6c); both ended in SIGNOFF PASS. The corners are tt (1.2 V, 27 C), slow_cold
+configurations (signoff 1.6c); both ended in SIGNOFF PASS. `.ci/run` in a fresh clone with an empty HOME
+printed the same two tables, in 8.4 minutes on 8 cores. The corners are tt (1.2 V, 27 C), slow_cold
 (ss, 1.08 V, -40 C, rppd and MIM high) and fast_hot (ff, 1.32 V, 105 C, rppd and MIM low), and cm is the
 source common mode as a fraction of VDD. The offset and CMRR rows are 30 fixed-seed mismatch samples at tt.
 In every row the input stage haarfa_input is simulated from its extracted layout (capacitance only), and
