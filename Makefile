@@ -4,7 +4,7 @@ PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 LAYOUTS := build/layout/haarfa_input.gds
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := step dc loops startup noise supply cm_step swing
+BENCHES := step dc loops startup noise supply cm_step swing mode
 
 .PHONY: all typical test unit layout pictures plots signoff crossings review model-fault clean
 
@@ -16,9 +16,9 @@ typical: layout
 	@$(SIGNOFF) sim signoff/haarfa.toml $(BENCHES) --corner tt --samples 0; status=$$?; \
 	cat build/signoff/haarfa.sim.$(subst $(eval) ,+,$(BENCHES))/spec/table.md; exit $$status
 
-# the six corner crossings that the ranges allow, outside CI; results go by hand into doc/crossings.md
+# the six corner crossings that the ranges allow, in both gains, outside CI; results go by hand into doc/crossings.md
 CROSSINGS := ss_cold_high,ff_hot_low,ss_cold_low_rlow,ff_hot_high_rhigh,sf_cold_low,fs_hot_low
-CROSSING_BENCHES := step dc loops startup cm_step swing
+CROSSING_BENCHES := step dc loops startup cm_step swing mode
 
 crossings: layout
 	@$(SIGNOFF) sim signoff/crossings/haarfa_crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0; status=$$?; \
@@ -27,13 +27,13 @@ crossings: layout
 # review runs of the design review, outside CI: the pair-gate pole with the pair's operating point (schematic),
 # the gain network's resistors for the datasheet's gain-error budget, the dc samples with mismatch on the
 # sinks and their resistors only, the slew boost's and the tail steering's idle currents with the gate CM
-# error against CTL (schematic, source CM down to -0.1 VDD), and source-CM steps of a tenth, a quarter
-# and half of VDD
+# error against CTL (schematic, source CM down to -0.1 VDD, both gains, the corners and the hot crossings),
+# and source-CM steps of a tenth, a quarter and half of VDD
 review: layout
 	$(SIGNOFF) sim signoff/crossings/haarfa_crossings.toml gate_pole --corner tt,slow_cold,fast_hot --schematic --samples 0
 	$(SIGNOFF) sim signoff/crossings/haarfa_crossings.toml gain_network --corner tt,slow_cold,fast_hot --schematic --samples 0
 	$(PYTHON) review/sink_mismatch.py
-	$(SIGNOFF) sim signoff/crossings/haarfa_crossings.toml boost_idle --corner tt,slow_cold,fast_hot --schematic --samples 0 --at cm=-0.1,-0.05,0,0.5,1
+	$(SIGNOFF) sim signoff/crossings/haarfa_crossings.toml boost_idle --corner tt,slow_cold,fast_hot,ff_hot_low,fs_hot_low,ff_hot_high_rhigh --schematic --samples 0 --at cm=-0.1,-0.05,0,0.5,1 --at g4=0,1
 	$(SIGNOFF) sim signoff/haarfa.toml cm_step --corner tt,slow_cold,fast_hot --samples 0 --at cm_high=0.1,0.25,0.5
 
 # the model bench on a copy of the tree with the planted halved-Cc fault, outside CI; its figures go by hand

@@ -1,11 +1,12 @@
 HAARFA recovery from source common-mode steps of VDD, rising and falling
 .include ../spice/haarfa.spice
-.param vdd=1.2 cm_high=1
+.param vdd=1.2 cm_high=1 g4=0
 
-* supply, bias, power-down released at 0.5 us; the run starts from power-down because the operating point
+* supply, bias, gain select, power-down released at 0.5 us; the run starts from power-down because the operating point
 * did not converge at slow_cold and the transient one it fell back to left the output CM 0.4 V low
 VDD vdd 0 {vdd}
 VPD pd 0 PWL(0 {vdd} 0.5u {vdd} 0.502u 0)
+VG4 g4 0 {g4*vdd}
 IBIAS 0 ibias 10u
 
 * source, 1 kOhm per side, Vid 0.1 V; the common mode goes from 0 to cm_high VDD at 20 us and back at
@@ -16,7 +17,7 @@ EDN sn scm sp scm -1
 RSP sp inp 1k
 RSN sn inn 1k
 
-XDUT vdd 0 inp inn outp outn ibias pd haarfa
+XDUT vdd 0 inp inn outp outn ibias pd g4 haarfa
 
 * ADC load
 COP outp 0 2p

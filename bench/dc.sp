@@ -1,10 +1,11 @@
 HAARFA DC sweep of the source common mode, offset, CMRR and gain flatness
 .include ../spice/haarfa.spice
-.param vdd=1.2 cm=0
+.param vdd=1.2 cm=0 g4=0
 
-* supply, bias and power-down
+* supply, bias, power-down and gain select
 VDD vdd 0 {vdd}
 VPD pd 0 0
+VG4 g4 0 {g4*vdd}
 IBIAS 0 ibias 10u
 
 * source, 1 kOhm per side; VX sweeps the common mode as a fraction of VDD
@@ -15,7 +16,7 @@ EDN sn scm sp scm -1
 RSP sp inp 1k
 RSN sn inn 1k
 
-XDUT vdd 0 inp inn outp outn ibias pd haarfa
+XDUT vdd 0 inp inn outp outn ibias pd g4 haarfa
 
 * ADC load
 COP outp 0 2p
@@ -51,21 +52,27 @@ EMSN msn 0 xdut.xin.sdn 0 1
 XMSN mdn mgp msn 0 sg13_lv_nmos w=288u l=3.5u ng=16
 
 .control
-save v(outp) v(outn) v(sp) v(sn) v(scm) v(vdd) i(vdp) i(vidp) i(vidn) v(mdp) v(msp) v(mdn) v(msn)
+* where the operating point fails to converge, fall back to a 40 us power-up from a supply step; the
+* default pseudo-transient stopped inside the CM loop's 7 us precharge and left the outputs 0.14 V low
+optran 1 1 1 100n 40u 0
+save v(outp) v(outn) v(sp) v(sn) v(scm) v(vdd) v(g4) i(vdp) i(vidp) i(vidn) v(mdp) v(msp) v(mdn) v(msn)
 + @n.xmsp.nsg13_lv_nmos[vdss] @n.xmsn.nsg13_lv_nmos[vdss]
 
 * an operating point at cm 0 first, which the first sweep starts from
 op
 
-* common mode 0 to VDD in 48 steps (25 mV at 1.2 V), at Vid 0, +0.2 V and -0.2 V
+* common mode 0 to VDD in 48 steps (25 mV at 1.2 V), at Vid 0 and at the Vid that gives +0.4 V and -0.4 V
+* of output in either gain
+let half = 0.1 / (1 + v(g4) / v(vdd))
+set half = $&half
 alter vdp dc=0
 dc vx 0 1 0.0208333333
 let od = v(outp) - v(outn)
-alter vdp dc=0.1
+alter vdp dc=$half
 dc vx 0 1 0.0208333333
 let od = v(outp) - v(outn)
 let id = v(sp) - v(sn)
-alter vdp dc=-0.1
+alter vdp dc=-$half
 dc vx 0 1 0.0208333333
 let od = v(outp) - v(outn)
 let id = v(sp) - v(sn)

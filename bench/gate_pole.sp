@@ -1,10 +1,11 @@
 HAARFA pair-gate pole and the pair's operating point
 .include ../spice/haarfa.spice
-.param vdd=1.2 cm=0.5
+.param vdd=1.2 cm=0.5 g4=0
 
-* supply, bias and power-down
+* supply, bias, power-down and gain select
 VDD vdd 0 {vdd}
 VPD pd 0 0
+VG4 g4 0 {g4*vdd}
 IBIAS 0 ibias 10u
 
 * source, 1 kOhm per side, differential AC
@@ -14,13 +15,16 @@ VDN sn scm dc 0 ac -0.5
 RSP sp inp 1k
 RSN sn inn 1k
 
-XDUT vdd 0 inp inn outp outn ibias pd haarfa
+XDUT vdd 0 inp inn outp outn ibias pd g4 haarfa
 
 * ADC load
 COP outp 0 2p
 CON outn 0 2p
 
 .control
+* where the operating point fails to converge, fall back to a 40 us power-up from a supply step; the
+* default pseudo-transient stopped inside the CM loop's 7 us precharge and left the outputs 0.14 V low
+optran 1 1 1 100n 40u 0
 save all @n.xdut.xin.xp1a.nsg13_lv_pmos[vgs] @n.xdut.xin.xp1a.nsg13_lv_pmos[vth] @n.xdut.xin.xp1a.nsg13_lv_pmos[gm]
 + @n.xdut.xin.xp1a.nsg13_lv_pmos[vds] @n.xdut.xin.xp1a.nsg13_lv_pmos[vdss] @n.xdut.xin.xtail.nsg13_lv_pmos[vds] @n.xdut.xin.xtail.nsg13_lv_pmos[vdss]
 
@@ -37,7 +41,7 @@ print pair_vsg_mv pair_vth_mv pair_gm_ms pair_headroom_mv tail_vsd_mv tail_headr
 
 * gate pole: differential gate voltage over differential summing-node voltage
 ac dec 40 10k 1G
-let h = (v(xdut.gp) - v(xdut.gn)) / (v(xdut.sump) - v(xdut.sumn))
+let h = (v(xdut.gp) - v(xdut.gn)) / (v(xdut.bp) - v(xdut.bn))
 let hdb = db(h)
 meas ac h_low_db find hdb at=10k
 let edge = h_low_db - 3

@@ -1,10 +1,11 @@
 HAARFA loop gains, differential, adapter and output common mode, by Tian's method
 .include ../spice/haarfa.spice
-.param vdd=1.2 cm=0.5
+.param vdd=1.2 cm=0.5 g4=0
 
-* supply, bias and power-down
+* supply, bias, power-down and gain select
 VDD vdd 0 {vdd}
 VPD pd 0 0
+VG4 g4 0 {g4*vdd}
 IBIAS 0 ibias 10u
 
 * source, 1 kOhm per side, held at its common mode
@@ -13,9 +14,9 @@ RSP scm inp 1k
 RSN scm inn 1k
 
 * the top cell, opened at three block ports
-XBIAS vdd 0 ibias pd vbn vbp vbnc vbpc pdn pdb haarfa_bias
-XGAIN 0 inp inn ap an sump sumn outpg outng haarfa_gain
-XIN vdd 0 sump sumn gp gn d1p d1n err ctl vbn vbp pdn pdb haarfa_input
+XBIAS vdd 0 ibias pd g4 vbn vbp vbnc vbpc pdn pdb sel2 sel4 haarfa_bias
+XGAIN 0 inp inn ap an bp bn outpg outng haarfa_gain
+XIN vdd 0 ap an bp bn gp gn d1p d1n err ctl vbn vbp pdn pdb sel2 sel4 haarfa_input
 XFOLD vdd 0 d1p d1n o1p o1n cmcf vbn vbp vbnc vbpc pdb haarfa_fold
 XOUTP vdd 0 o1p outp vbp pdn haarfa_out
 XOUTN vdd 0 o1n outn vbp pdn haarfa_out
@@ -41,6 +42,9 @@ CON outn 0 2p
 .nodeset v(outp)={vdd/2} v(outn)={vdd/2} v(o1p)=0.5 v(o1n)=0.5 v(d1p)=0.22 v(d1n)=0.22 v(cmc)=0.3 v(xfold.cms)=0.3 v(gp)=0.38 v(gn)=0.38 v(ctl)=0.25 v(err)=0.25
 
 .control
+* where the operating point fails to converge, fall back to a 40 us power-up from a supply step; the
+* default pseudo-transient stopped inside the CM loop's 7 us precharge and left the outputs 0.14 V low
+optran 1 1 1 100n 40u 0
 save all
 
 * differential loop: voltage, then current injection, both antisymmetric

@@ -31,6 +31,8 @@ def top_cell():
 
 
 def compose(deck, params, header, netlist):
+    """The deck with this run's header, netlist and top cell; the decks' own .param line goes, so gain 2 is set here."""
+    params = {"g4": 0, **params}
     lines = (ROOT / deck).read_text().splitlines()
     body = [line for line in lines[1:] if not line.lower().startswith((".include", ".param vdd")) and line.strip().lower() != ".end"]
     values = " ".join(f"{name}={value:.6g}" for name, value in params.items())

@@ -1,10 +1,11 @@
 HAARFA model block run, static transfer over source common mode and differential input
 .include ../spice/haarfa.spice
-.param vdd=1.2
+.param vdd=1.2 g4=0
 
-* supply, bias and power-down
+* supply, bias, power-down and gain select
 VDD vdd 0 {vdd}
 VPD pd 0 0
+VG4 g4 0 {g4*vdd}
 IBIAS 0 ibias 10u
 
 * source, 1 kOhm per side; VX sets the common mode as a fraction of VDD
@@ -15,7 +16,7 @@ EDN sn scm sp scm -1
 RSP sp inp 1k
 RSN sn inn 1k
 
-XDUT vdd 0 inp inn outp outn ibias pd haarfa
+XDUT vdd 0 inp inn outp outn ibias pd g4 haarfa
 
 * ADC load
 COP outp 0 2p
@@ -26,7 +27,10 @@ CON outn 0 2p
 .nodeset v(outp)={vdd/2} v(outn)={vdd/2} v(xdut.o1p)=0.5 v(xdut.o1n)=0.5 v(xdut.d1p)=0.22 v(xdut.d1n)=0.22 v(xdut.cmc)=0.3 v(xdut.xfold.cms)=0.3 v(xdut.gp)=0.38 v(xdut.gn)=0.38 v(xdut.ctl)=0.25
 
 .control
-save v(outp) v(outn) v(sp) v(sn) v(x) v(xdut.gp) v(xdut.gn) v(xdut.sump) v(xdut.sumn) v(xdut.o1p) v(xdut.o1n) v(xdut.cmc)
+* where the operating point fails to converge, fall back to a 40 us power-up from a supply step; the
+* default pseudo-transient stopped inside the CM loop's 7 us precharge and left the outputs 0.14 V low
+optran 1 1 1 100n 40u 0
+save v(outp) v(outn) v(sp) v(sn) v(x) v(xdut.gp) v(xdut.gn) v(xdut.bp) v(xdut.bn) v(xdut.o1p) v(xdut.o1n) v(xdut.cmc)
 
 * an operating point first, which the first sweep starts from
 alter vx dc=-0.25
@@ -49,7 +53,7 @@ setplot dc1
 let g = (dc2.v(outp) - dc2.v(outn) - dc3.v(outp) + dc3.v(outn)) / (dc2.v(sp) - dc2.v(sn) - dc3.v(sp) + dc3.v(sn))
 let vos_mv = 1000 * (v(outp) - v(outn)) / g
 let gate_cm = (v(xdut.gp) + v(xdut.gn)) / 2
-let sum_cm = (v(xdut.sump) + v(xdut.sumn)) / 2
+let sum_cm = (v(xdut.bp) + v(xdut.bn)) / 2
 let out_cm = (v(outp) + v(outn)) / 2
 let o1_cm = (v(xdut.o1p) + v(xdut.o1n)) / 2
 wrdata model_cm.txt g vos_mv gate_cm sum_cm out_cm o1_cm v(xdut.cmc)

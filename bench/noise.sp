@@ -1,10 +1,11 @@
 HAARFA input noise at 100 kHz, referred to the source, 1 kOhm sources included
 .include ../spice/haarfa.spice
-.param vdd=1.2 cm=1
+.param vdd=1.2 cm=1 g4=0
 
-* supply, bias and power-down
+* supply, bias, power-down and gain select
 VDD vdd 0 {vdd}
 VPD pd 0 0
+VG4 g4 0 {g4*vdd}
 IBIAS 0 ibias 10u
 
 * source, 1 kOhm per side; VDP carries the whole differential signal, so noise is referred to Vid
@@ -14,13 +15,16 @@ VDN sn scm 0
 RSP sp inp 1k
 RSN sn inn 1k
 
-XDUT vdd 0 inp inn outp outn ibias pd haarfa
+XDUT vdd 0 inp inn outp outn ibias pd g4 haarfa
 
 * ADC load
 COP outp 0 2p
 CON outn 0 2p
 
 .control
+* where the operating point fails to converge, fall back to a 40 us power-up from a supply step; the
+* default pseudo-transient stopped inside the CM loop's 7 us precharge and left the outputs 0.14 V low
+optran 1 1 1 100n 40u 0
 noise v(outp, outn) VDP lin 1 100k 100k 1
 setplot noise1
 let vn_nv = 1e9 * inoise_spectrum

@@ -1,10 +1,11 @@
 HAARFA start-up from power-down
 .include ../spice/haarfa.spice
-.param vdd=1.2 cm=0.5
+.param vdd=1.2 cm=0.5 g4=0
 
-* supply, bias, power-down released at 5 us
+* supply, bias, gain select, power-down released at 5 us
 VDD vdd 0 {vdd}
 VPD pd 0 PWL(0 {vdd} 5u {vdd} 5.002u 0)
+VG4 g4 0 {g4*vdd}
 IBIAS 0 ibias 10u
 
 * source, 1 kOhm per side, Vid 0
@@ -14,7 +15,7 @@ VSN scm sn 0
 RSP sp inp 1k
 RSN sn inn 1k
 
-XDUT vdd 0 inp inn outp outn ibias pd haarfa
+XDUT vdd 0 inp inn outp outn ibias pd g4 haarfa
 
 * ADC load
 COP outp 0 2p

@@ -1,26 +1,31 @@
 HAARFA step response, gain and 0.1% settling
 .include ../spice/haarfa.spice
-.param vdd=1.2 cm=0.5
+.param vdd=1.2 cm=0.5 g4=0
 
-* supply, bias and power-down
+* supply, bias, power-down and gain select
 VDD vdd 0 {vdd}
 VPD pd 0 0
+VG4 g4 0 {g4*vdd}
 IBIAS 0 ibias 10u
 
-* source, 1 kOhm per side, 2 ns edges, Vid -0.2 V to +0.2 V and back
+* source, 1 kOhm per side, 2 ns edges, Vid from -0.4 V to +0.4 V over the gain, and back
 VCM scm 0 {cm*vdd}
-VDP sp scm PWL(0 -0.1 2u -0.1 2.002u 0.1 4u 0.1 4.002u -0.1 6u -0.1)
+.param half={0.1/(1+g4)}
+VDP sp scm PWL(0 {-half} 2u {-half} 2.002u {half} 4u {half} 4.002u {-half} 6u {-half})
 EDN sn scm sp scm -1
 RSP sp inp 1k
 RSN sn inn 1k
 
-XDUT vdd 0 inp inn outp outn ibias pd haarfa
+XDUT vdd 0 inp inn outp outn ibias pd g4 haarfa
 
 * ADC load
 COP outp 0 2p
 CON outn 0 2p
 
 .control
+* where the operating point fails to converge, fall back to a 40 us power-up from a supply step; the
+* default pseudo-transient stopped inside the CM loop's 7 us precharge and left the outputs 0.14 V low
+optran 1 1 1 100n 40u 0
 save v(outp) v(outn) v(sp) v(sn)
 tran 0.2n 6u 0 1n
 

@@ -1,10 +1,11 @@
 HAARFA supply current after start-up
 .include ../spice/haarfa.spice
-.param vdd=1.2 cm=1
+.param vdd=1.2 cm=1 g4=0
 
-* supply, bias, power-down released at 1 us
+* supply, bias, gain select, power-down released at 1 us
 VDD vdd 0 {vdd}
 VPD pd 0 PWL(0 {vdd} 1u {vdd} 1.002u 0)
+VG4 g4 0 {g4*vdd}
 IBIAS 0 ibias 10u
 
 * source, 1 kOhm per side, Vid 0
@@ -12,7 +13,7 @@ VCM scm 0 {cm*vdd}
 RSP scm inp 1k
 RSN scm inn 1k
 
-XDUT vdd 0 inp inn outp outn ibias pd haarfa
+XDUT vdd 0 inp inn outp outn ibias pd g4 haarfa
 
 * ADC load
 COP outp 0 2p

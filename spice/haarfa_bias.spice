@@ -1,11 +1,17 @@
-* HAARFA bias lines and power-down decoding
-.subckt haarfa_bias VDD VSS IBIAS PD VBN VBP VBNC VBPC PDN PDB
+* HAARFA bias lines, power-down and gain decoding
+.subckt haarfa_bias VDD VSS IBIAS PD G4 VBN VBP VBNC VBPC PDN PDB SEL2 SEL4
 
 * power-down decoding
 XIN1 PDB PD VSS VSS sg13_lv_nmos w=0.5u l=0.13u                  ; minimum inverter, PD is a static level
 XIP1 PDB PD VDD VDD sg13_lv_pmos w=1u l=0.13u                    ; twice the NMOS width for a mid-supply threshold
 XIN2 PDN PDB VSS VSS sg13_lv_nmos w=0.5u l=0.13u                 ; as XIN1
 XIP2 PDN PDB VDD VDD sg13_lv_pmos w=1u l=0.13u                   ; as XIP1
+
+* gain decoding, SEL4 high for gain 4
+XIN3 SEL2 G4 VSS VSS sg13_lv_nmos w=0.5u l=0.13u                 ; as XIN1, G4 is static between conversions
+XIP3 SEL2 G4 VDD VDD sg13_lv_pmos w=1u l=0.13u                   ; as XIP1
+XIN4 SEL4 SEL2 VSS VSS sg13_lv_nmos w=1u l=0.13u                 ; twice XIN1, each SEL line drives two tap switches of 40 um
+XIP4 SEL4 SEL2 VDD VDD sg13_lv_pmos w=2u l=0.13u                 ; as XIN4
 
 * reference diodes, VBN below and its cascode gate at IBIAS above
 XNRK IBIAS IBIAS VBN VSS sg13_lv_nmos w=10u l=1u               ; stacked diode, puts the cascoded mirrors' drains at the diode's VDS
@@ -48,4 +54,7 @@ CW10 NCD VSS 2f
 CW11 PCD VSS 2f
 CW12 SNP VSS 2f
 CW13 SNPC VSS 2f
+CW14 G4 VSS 10f
+CW15 SEL2 VSS 10f
+CW16 SEL4 VSS 10f
 .ends haarfa_bias

@@ -1,8 +1,9 @@
 * HAARFA input stage: common-mode adapter and PMOS pair
-.subckt haarfa_input VDD VSS SUMP SUMN GP GN D1P D1N ERR CTL VBN VBP PDN PDB
+.subckt haarfa_input VDD VSS AP AN BP BN GP GN D1P D1N ERR CTL VBN VBP PDN PDB SEL2 SEL4
 
 * PMOS pair, four units a side for the common-centroid array
-XTAIL TAIL VBP VDD VDD sg13_lv_pmos w=360u l=1u ng=36          ; 90 uA, 9 VBP units
+XTAIL TAIL VBP STL VDD sg13_lv_pmos w=360u l=1u ng=36          ; 90 uA, 9 VBP units
+XTLS STL PDN VDD VDD sg13_lv_pmos w=200u l=0.5u ng=20          ; stacked off switch, the tail leaked 0.1 uA at fast_hot in power-down; 5 mV on
 XP1A D1P GP TAIL VDD sg13_lv_pmos w=80u l=1u ng=8              ; 45 uA a side, 320 um2 a side halves the flicker of the 160 um2 first cut
 XP1B D1P GP TAIL VDD sg13_lv_pmos w=80u l=1u ng=8              ; unit as XP1A
 XP1C D1P GP TAIL VDD sg13_lv_pmos w=80u l=1u ng=8              ; unit as XP1A
@@ -16,15 +17,31 @@ XP2D D1N GN TAIL VDD sg13_lv_pmos w=80u l=1u ng=8              ; unit as XP2A
 XSTP D1P VCL TAIL VDD sg13_lv_pmos w=160u l=1u ng=16           ; half a pair side, its drain adds little to D1 and TAIL stays within 20 mV of VCL + VSG
 XSTN D1N VCL TAIL VDD sg13_lv_pmos w=160u l=1u ng=16           ; as XSTP
 
-* shift resistors from tap B, 0.33 kOhm in four 83 Ohm segments
-XRSP1 SUMP RSP1 VSS rppd w=15u l=4.55u                         ; Rsh + 3.33 kOhm at tap B keeps the 3.67 kOhm of the gate pole and shift current
+* shift resistors for gain 2, from tap B, 0.33 kOhm in four 83 Ohm segments
+XRSP1 BP RSP1 VSS rppd w=15u l=4.55u                           ; Rsh2 + 3.33 kOhm at tap B keeps the 3.67 kOhm of the gate pole and shift current
 XRSP2 RSP1 RSP2 VSS rppd w=15u l=4.55u                         ; segment as XRSP1
 XRSP3 RSP2 RSP3 VSS rppd w=15u l=4.55u                         ; segment as XRSP1
-XRSP4 RSP3 GP VSS rppd w=15u l=4.55u                           ; segment as XRSP1
-XRSN1 SUMN RSN1 VSS rppd w=15u l=4.55u                         ; as XRSP1
+XRSP4 RSP3 R2P VSS rppd w=15u l=4.55u                          ; segment as XRSP1
+XRSN1 BN RSN1 VSS rppd w=15u l=4.55u                           ; as XRSP1
 XRSN2 RSN1 RSN2 VSS rppd w=15u l=4.55u                         ; segment as XRSN1
 XRSN3 RSN2 RSN3 VSS rppd w=15u l=4.55u                         ; segment as XRSN1
-XRSN4 RSN3 GN VSS rppd w=15u l=4.55u                           ; segment as XRSN1
+XRSN4 RSN3 R2N VSS rppd w=15u l=4.55u                          ; segment as XRSN1
+
+* shift resistors for gain 4, from tap A, 2 kOhm in four 500 Ohm segments
+XR4P1 AP R4P1 VSS rppd w=15u l=28.6u                           ; Rsh4 + 2.4 kOhm at tap A, above 3.67 kOhm so the shift currents at cm 0 and VDD shrink
+XR4P2 R4P1 R4P2 VSS rppd w=15u l=28.6u                         ; segment as XR4P1
+XR4P3 R4P2 R4P3 VSS rppd w=15u l=28.6u                         ; segment as XR4P1
+XR4P4 R4P3 R4P VSS rppd w=15u l=28.6u                          ; segment as XR4P1
+XR4N1 AN R4N1 VSS rppd w=15u l=28.6u                           ; as XR4P1
+XR4N2 R4N1 R4N2 VSS rppd w=15u l=28.6u                         ; segment as XR4N1
+XR4N3 R4N2 R4N3 VSS rppd w=15u l=28.6u                         ; segment as XR4N1
+XR4N4 R4N3 R4N VSS rppd w=15u l=28.6u                          ; segment as XR4N1
+
+* tap switches at the pair-gate end, where the voltage is VREF
+XS2P R2P SEL2 GP VSS sg13_lv_nmos w=40u l=0.13u ng=4          ; at least 0.7 V of VGS, 93 Ohm at slow_cold, 0.1 pF on the gate
+XS2N R2N SEL2 GN VSS sg13_lv_nmos w=40u l=0.13u ng=4          ; as XS2P
+XS4P R4P SEL4 GP VSS sg13_lv_nmos w=40u l=0.13u ng=4          ; as XS2P
+XS4N R4N SEL4 GN VSS sg13_lv_nmos w=40u l=0.13u ng=4          ; as XS2P
 
 * controlled sinks, four units a side
 XMSPA GP CTL SDP VSS sg13_lv_nmos w=288u l=3.5u ng=16           ; 260 uA at tt and cm 1, 4000 um2 a side for flicker and offset
@@ -59,6 +76,15 @@ XPEN GN VBE EN VDD sg13_lv_pmos w=90u l=1u ng=9                  ; as XPEP
 XREN VDD EN VSS rppd w=9u l=153.9u                               ; as XREP
 XPEOFF VBE PDB VDD VDD sg13_lv_pmos w=1u l=0.13u                 ; minimum switch, only holds VBE at VDD
 
+* one more Ie unit each in gain 4, its gates switched between VBE and VDD
+XPE4P GP VB4 E4P VDD sg13_lv_pmos w=10u l=1u                    ; unit as XPEB, the reverse shift through Rsh4 at cm 0 outgrows the nine units
+XRE4P VDD E4P VSS rppd w=1u l=155.4u                            ; as XREB
+XPE4N GN VB4 E4N VDD sg13_lv_pmos w=10u l=1u                    ; as XPE4P
+XRE4N VDD E4N VSS rppd w=1u l=155.4u                            ; as XREB
+XNT4 VBE SEL4 VB4 VSS sg13_lv_nmos w=1u l=0.13u                 ; transmission gate, carries no current
+XPT4 VBE SEL2 VB4 VDD sg13_lv_pmos w=1u l=0.13u                 ; passes VBE at VDD in power-down
+XPOFF4 VB4 SEL4 VDD VDD sg13_lv_pmos w=1u l=0.13u               ; holds the two units off in gain 2
+
 * reference, half from the supply and half from IBIAS so it holds at both extremes
 XPRS VDD PDN RT VDD sg13_lv_pmos w=10u l=0.5u                    ; divider switch, open in power-down, long because at 0.13 um it leaked 63 nA at fast_hot
 XRR1 RT VCT VSS rppd w=1u l=407.4u                               ; 105.3 kOhm
@@ -72,13 +98,14 @@ XRCL VCT VCL VSS rppd w=0.5u l=385u                              ; 200 kOhm, so 
 XCCL VCL VSS cap_cmim w=45u l=45u                                ; 3 pF
 
 * error amplifier, pseudo-differential against VREF
-XPAT EAS VBP VDD VDD sg13_lv_pmos w=120u l=1u ng=12              ; 30 uA tail, 5 uA in each of the six 40/2 units
+XPAT EAS VBP SAT VDD sg13_lv_pmos w=120u l=1u ng=12              ; 30 uA tail, 5 uA in each of the six 40/2 units
+XPATS SAT PDN VDD VDD sg13_lv_pmos w=40u l=0.5u ng=4              ; stacked off switch as XTLS
 XPA1 EAD GP EAS VDD sg13_lv_pmos w=40u l=2u ng=4                 ; gates above range turn off, so the VREF side drives ERR up
 XPA2 EAD GN EAS VDD sg13_lv_pmos w=40u l=2u ng=4                 ; same size as XPA1
 XPA3 ERR VREF EAS VDD sg13_lv_pmos w=40u l=2u ng=4               ; same size as XPA1
 XPA4 ERR VREF EAS VDD sg13_lv_pmos w=40u l=2u ng=4               ; same size as XPA1
-XNAD EAD EAD VSS VSS sg13_lv_nmos w=100u l=4u ng=10               ; W/L 25 centres the gate CM error between cm 0 (CTL near 0.07 V at 105 C) and cm 1 (0.42 V)
-XNAO ERR EAD VSS VSS sg13_lv_nmos w=100u l=4u ng=10               ; as XNAD, 1:1 mirror
+XNAD EAD EAD VSS VSS sg13_lv_nmos w=50u l=2u ng=5                 ; W/L 25 centres the gate CM error between cm 0 and cm 1; at 100/4 its pole cost pm_adapter 6 degrees in gain 4
+XNAO ERR EAD VSS VSS sg13_lv_nmos w=50u l=2u ng=5                 ; as XNAD, 1:1 mirror
 XCL ERR VSS cap_cmim w=40u l=40u                                 ; 2.4 pF load, the sink gates add about 80 pF more
 XNCOFF CTL PDN VSS VSS sg13_lv_nmos w=4u l=0.13u                 ; no shift current in power-down
 

@@ -19,6 +19,12 @@ class DcBench(unittest.TestCase):
                 self.assertAlmostEqual(figures["cmrr_db"], 20 * math.log10(1.2 / (1.2 * abs(slope))), delta=0.05)
                 self.assertAlmostEqual(figures["gain_var_pct"], 100 * 1.2e-3 / (1 + 0.6e-3), delta=0.002)
 
+    def test_gain_4_reads_the_same_offset(self):
+        figures = dc(g0=4, v1=1.6667e-3, ip0=0, ip1=0, g4=1)
+        self.assertAlmostEqual(figures["vos_cm0_mv"], 1.0, delta=0.01)
+        self.assertAlmostEqual(figures["vos_vdd_mv"], 1.0 + 1200 * 1.6667e-3, delta=0.01)
+        self.assertAlmostEqual(figures["gain_var_pct"], 100 * 1.2e-3 / (1 + 0.6e-3), delta=0.002)
+
     def test_least_sink_current_in_both_orders(self):
         for first, second in (("30u", "50u"), ("50u", "30u")):
             with self.subTest(first=first, second=second):

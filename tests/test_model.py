@@ -178,7 +178,7 @@ class BlockRuns(unittest.TestCase):
         self.assertNotIn(".include haarfa_bias.spice", text)
         self.assertIn(".subckt haarfa ", text)
         self.assertIn(".endc", lines)
-        self.assertEqual(lines[-2:], [".param cm=0.25", ".end"])
+        self.assertEqual(lines[-2:], [".param g4=0 cm=0.25", ".end"])
         self.assertFalse(any(line.startswith(".param vdd") for line in lines))
 
     def test_failed_simulation_or_missing_output_fails(self):

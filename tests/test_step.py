@@ -22,6 +22,13 @@ class StepBench(unittest.TestCase):
         self.assertAlmostEqual(figures["gain"], 2.4, delta=0.003)
         self.assertAlmostEqual(figures["settle_ns"], expected_settle_ns(2.4, 10e-9), delta=1)
 
+    def test_gain_4_halves_the_input_step(self):
+        # the same 0.8 V output step from half the input step
+        figures = run("step", "step_standin.spice", {"tau_rise": "20n", "tau_fall": "20n", "gain_standin": 3.9, "g4": 1})
+        self.assertAlmostEqual(figures["id_high"], 0.1, delta=1e-6)
+        self.assertAlmostEqual(figures["gain"], 3.9, delta=0.005)
+        self.assertAlmostEqual(figures["settle_ns"], 1e9 * 20e-9 * math.log(3.9 * 0.2 / 0.8e-3), delta=2)
+
     def test_missing_output_fails(self):
         with self.assertRaises(BenchFailed):
             run("step", "broken_standin.spice")

@@ -18,9 +18,9 @@ def expected_dbc(c):
     return 20 * math.log10(third / (AMPLITUDE - 3 * third))
 
 
-def standin(c):
+def standin(c, **params):
     with tempfile.TemporaryDirectory() as folder:
-        run("swing", "swing_standin.spice", {"c_standin": c}, folder=folder)
+        run("swing", "swing_standin.spice", {"c_standin": c, **params}, folder=folder)
         return swing.read(Path(folder) / "swing.txt")
 
 
@@ -31,6 +31,11 @@ class SwingBench(unittest.TestCase):
                 times, vod = standin(c)
                 self.assertAlmostEqual(swing.thd(times, vod), expected_dbc(c), delta=0.2)
                 self.assertAlmostEqual(max(vod) - min(vod), 2 * (AMPLITUDE - c * AMPLITUDE ** 3), delta=2e-3)
+
+    def test_gain_4_halves_the_input(self):
+        # the stand-in keeps a gain of 2, so at g4 = 1 its output swing halves
+        times, vod = standin(0.0, g4=1)
+        self.assertAlmostEqual(max(vod) - min(vod), AMPLITUDE, delta=2e-3)
 
     def test_record_must_span_two_periods(self):
         times, vod = standin(0.05)

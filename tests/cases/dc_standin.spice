@@ -1,7 +1,8 @@
 * Stand-in for the top cell in the dc bench: Vod = G(c) * (Vid + vos(c)) with c the source common mode,
 * an output CM error and a pin current that move with c, and sink chains of kit rppd, each carrying a known current.
 .param g0=2 kg=1m v0=1m v1=1.6667m isp=30u isn=50u vgp=0.38 oc0=3m oc1=0 ip0=-100u ip1=250u
-.subckt haarfa VDD VSS INP INN OUTP OUTN IBIAS PD
+.subckt haarfa VDD VSS INP INN OUTP OUTN IBIAS PD G4
+RG4 G4 VSS 1meg
 RB IBIAS VSS 10k
 RPD PD VSS 1meg
 BIP INP VSS I = {ip0} + {ip1} * v(INP)

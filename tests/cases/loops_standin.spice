@@ -3,9 +3,12 @@
 * computed by hand. The gain network passes only the differential mode, which keeps the loops apart.
 .param a_out=50 c_out=159.155p a_ad=100 c_ad1=1.59155n c_ad2=20p a_cm=0.1 c_cm1=31.831p c_cm2=5p
 
-.subckt haarfa_bias VDD VSS IBIAS PD VBN VBP VBNC VBPC PDN PDB
+.subckt haarfa_bias VDD VSS IBIAS PD G4 VBN VBP VBNC VBPC PDN PDB SEL2 SEL4
 RB IBIAS VSS 10k
 RPD PD VSS 1meg
+RG4 G4 VSS 1meg
+R7 SEL2 VSS 1meg
+R8 SEL4 VSS 1meg
 R1 VBN VSS 1meg
 R2 VBP VSS 1meg
 R3 VBNC VSS 1meg
@@ -14,20 +17,20 @@ R5 PDN VSS 1meg
 R6 PDB VSS 1meg
 .ends haarfa_bias
 
-.subckt haarfa_gain VSS INP INN AP AN SUMP SUMN OUTP OUTN
+.subckt haarfa_gain VSS INP INN AP AN BP BN OUTP OUTN
 RAP AP VSS 1meg
 RAN AN VSS 1meg
 RIP INP VSS 1meg
 RIN INN VSS 1meg
 ROP OUTP VSS 10k
 RON OUTN VSS 10k
-BSP SUMP VSS V = (v(OUTN) - v(OUTP)) / 2
-BSN SUMN VSS V = (v(OUTP) - v(OUTN)) / 2
+BSP BP VSS V = (v(OUTN) - v(OUTP)) / 2
+BSN BN VSS V = (v(OUTP) - v(OUTN)) / 2
 .ends haarfa_gain
 
-.subckt haarfa_input VDD VSS SUMP SUMN GP GN D1P D1N ERR CTL VBN VBP PDN PDB
-ED1P D1P VSS SUMP VSS 1
-ED1N D1N VSS SUMN VSS 1
+.subckt haarfa_input VDD VSS AP AN BP BN GP GN D1P D1N ERR CTL VBN VBP PDN PDB SEL2 SEL4
+ED1P D1P VSS BP VSS 1
+ED1N D1N VSS BN VSS 1
 RGP GP VSS 1meg
 RGN GN VSS 1meg
 RCTL CTL VSS 10k

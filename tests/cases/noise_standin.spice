@@ -1,6 +1,7 @@
 * Stand-in for the top cell in the noise bench: Vod = 2 * (Vid + v(NX)), where NX is an open 5 kOhm
 * resistor whose thermal noise is the stand-in's only own noise.
-.subckt haarfa VDD VSS INP INN OUTP OUTN IBIAS PD
+.subckt haarfa VDD VSS INP INN OUTP OUTN IBIAS PD G4
+RG4 G4 VSS 1meg
 RB IBIAS VSS 10k
 RPD PD VSS 1meg
 RIP INP VSS 1g

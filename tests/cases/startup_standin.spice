@@ -2,7 +2,8 @@
 * parameter: supply and pin currents in power-down, output CM and Vod, gate CM, and the currents that
 * the sink chains and the tail diode carry, so the bench's replicas read them back.
 .param ipd=0.4u ipin=0.3u ocm_err=5m vod=2m gerr=4m isp=30u isn=50u itail=60u
-.subckt haarfa VDD VSS INP INN OUTP OUTN IBIAS PD
+.subckt haarfa VDD VSS INP INN OUTP OUTN IBIAS PD G4
+RG4 G4 VSS 1meg
 RB IBIAS VSS 10k
 BDD VDD VSS I = v(PD) > 0.3 ? {ipd} : 1m
 BIP INP VSS I = v(PD) > 0.3 ? {ipin} : 0
