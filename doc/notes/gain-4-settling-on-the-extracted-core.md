@@ -1,7 +1,20 @@
 # Gain-4 settling on the extracted core
 
-Seen in the fresh-clone `.ci/run` of 2026-12-25 on the gain-4 circuit (input stage extracted, the rest schematic): settle_g4 read 250.1 ns at slow_cold, cm 0, against 250, and 242 to 243 ns at tt and fast_hot, cm 0. The schematic of the same circuit settled in 188 ns at tt, cm 0.
+Seen in the fresh-clone `.ci/run` of 2026-12-25 on commit 4f889a5 (input stage extracted, the rest schematic): settle_g4 read 250.1 ns at slow_cold, cm 0, against 250, and 242 to 243 ns at tt and fast_hot, cm 0. The schematic of the same circuit settled in 188 ns at tt, cm 0.
 
-Cause: gain 4 has a feedback factor of 1/5, so the differential loop crosses over at 4.0 to 4.8 MHz against 6.3 to 7.7 in gain 2, and a first-order approach alone would take about 7 time constants, 240 ns, to reach 0.1%. Its settling relied on a small overshoot. The extracted gates carry about 0.4 pF of wiring each, which lowered pm_dm at cm 0 from 68.6 to 65.6 degrees (tt) and raised the first overshoot from 1.4% to 3.3% of the step; the ring's second lobe then reached 0.15%, outside the 0.1% band, until about 245 ns.
+Cause: gain 4 has a feedback factor of 1/5, so the differential loop crosses over at 4.0 to 4.8 MHz against 6.3 to 7.7 in gain 2. A first-order approach alone would take about 7 time constants, 240 ns, to reach 0.1%, so the step relies on a small overshoot. The extracted gates carry about 0.35 and 0.40 pF of wiring, which lowered pm_dm at cm 0 from 68.6 to 65.6 degrees (tt) and raised the first overshoot from 1.4% to 3.3% of the step. The ring's second lobe then reaches 0.15%, outside the 0.1% band, until about 245 ns.
 
-Fix: the nulling resistor in series with Cc went from 2 to 3 kOhm, which moves the compensation zero down to about 30 MHz and adds 8 to 12 degrees of phase at the crossover in both gains. In signoff sim runs of step and loops at the three corners, cm 0 and 1, both gains, extracted core (2026-12-25): gain 4 settled in 183 to 211 ns with the second lobe at most 0.22 of the band, gain 2 in 121 to 159 ns, and pm_dm read 66.4 degrees at worst. A 2.5 kOhm trial gave 191 to 211 ns in gain 4 and 145 to 188 in gain 2 with pm_dm of 62.5 at worst. Halved Cc is still caught: pm_dm read 42.6 degrees at fast_hot, cm 0, with the planted patch.
+Attempts, each run with `signoff sim` of step and loops at the three corners, cm 0 and 1, both gains, extracted core, and the model bench at the three corners (2026-12-25):
+
+| Attempt | Gain 4 settling | Gain 2 settling | Model against transistors (limit 15%) |
+|---|---|---|---|
+| As landed, Rz 2 kOhm | 198 to 250.1 ns | 156 to 195 ns | 5.7% at worst |
+| Rz 3 kOhm in both gains | 183 to 211 ns | 121 to 159 ns | 19.4% (slow_cold) |
+| Rz 2.5 kOhm in both gains | 191 to 211 ns | 141 to 188 ns | 23.7% (slow_cold, cm 0) |
+| Rz switched by G4, 2 kOhm in gain 2 and 3 kOhm in gain 4 | not built | | |
+| Error-amplifier input devices at a quarter of their area (20/1 and 10/1 um), which takes about 0.5 pF off each gate | 185 to 205 ns | 144 to 184 ns | 18.7% (tt, cm 1) |
+| The same and the pair at 60/1 um units | 189 to 198 ns | 138 to 164 ns | 19.7% (slow_cold, cm 1) |
+
+Every change that speeds gain 4 up also damps gain 2 less heavily, and gain 2's step then ends on a small late lobe near the 0.1% band at one corner or CM. There the transistors' settling time jumps by a lobe spacing (for example 171 against 150 ns for the two edges at tt, cm 1), while the model, whose loop is fitted with two poles and a zero, stays on the near side. The switched Rz was reviewed before it was built (doc/design_review.rst, S1): its switch sits at O1's level, about 0.5 V, and loses its drive at slow NMOS, -40 C and 1.08 V, so gain 2 would carry the unswitched 3 kOhm there.
+
+Not mended. The circuit stays as landed and settle_g4 is in signoff/pending with its best figure. Two ways remain open: a model with the gate pole and the output pole apart, which follows gain 2's late lobes so that a faster compensation can be judged, or a raise of gain 4's crossover alone, by tail and folding-sink units switched in with G4 behind switches at the rails.
