@@ -14,7 +14,10 @@ Attempts, each run with `signoff sim` of step and loops at the three corners, cm
 | Rz switched by G4, 2 kOhm in gain 2 and 3 kOhm in gain 4 | not built | | |
 | Error-amplifier input devices at a quarter of their area (20/1 and 10/1 um), which takes about 0.5 pF off each gate | 185 to 205 ns | 144 to 184 ns | 18.7% (tt, cm 1) |
 | The same and the pair at 60/1 um units | 189 to 198 ns | 138 to 164 ns | 19.7% (slow_cold, cm 1) |
+| Three more tail units (30 uA) switched in with G4, with two 15 uA sinks from D1P and D1N that keep the folding stage balanced, gain 2 untouched | 188 to 237 ns (cm 0 and 1 only), pm_dm 60.2 to 68.6 degrees, pm_cm down to 59.6 | unchanged | not run |
 
-Every change that speeds gain 4 up also damps gain 2 less heavily, and gain 2's step then ends on a small late lobe near the 0.1% band at one corner or CM. There the transistors' settling time jumps by a lobe spacing (for example 171 against 150 ns for the two edges at tt, cm 1), while the model, whose loop is fitted with two poles and a zero, stays on the near side. The switched Rz was reviewed before it was built (doc/design_review.rst, S1): its switch sits at O1's level, about 0.5 V, and loses its drive at slow NMOS, -40 C and 1.08 V, so gain 2 would carry the unswitched 3 kOhm there.
+Each of the first four changes also acts on gain 2, which is then damped less heavily, and its step ends on a small late lobe near the 0.1% band at one corner or CM. There the transistors' settling time jumps by a lobe spacing (for example 171 against 150 ns for the two edges at tt, cm 1), while the model, whose loop is fitted with two poles and a zero, stays on the near side. The switched Rz was reviewed before it was built (doc/design_review.rst, S1): its switch sits at O1's level, about 0.5 V, and loses its drive at slow NMOS, -40 C and 1.08 V, so gain 2 would carry the unswitched 3 kOhm there.
 
-Not mended. The circuit stays as landed and settle_g4 is in signoff/pending with its best figure. Two ways remain open: a model with the gate pole and the output pole apart, which follows gain 2's late lobes so that a faster compensation can be judged, or a raise of gain 4's crossover alone, by tail and folding-sink units switched in with G4 behind switches at the rails.
+The extra tail current raised the gain-4 crossover by only 10 to 15% (4.6 to 5.5 MHz), because the pair sits near weak inversion and its gate pole stays where it was, and the loop rang more. It met 250 ns at the six points run, with 13 ns to spare, and was not taken further.
+
+Not mended. The circuit stays as landed and settle_g4 is in signoff/pending with its best figure. The way that remains open is a model with the gate pole and the output pole apart, which follows gain 2's late lobes, so that a compensation that settles faster in both gains can be judged against it.
