@@ -3,11 +3,14 @@ Design review
 
 The plan was reviewed before any circuit existed, again after the first cut had been measured, once more
 when the output CM loop and the power-down switches were rebuilt, and again for the repair of source-CM
-steps. Each review worked concrete cases through the plan by hand. The tables keep each fault that was shown, how the design answers it, and the bench or run
-that covers it now. Unless a row says otherwise, figures come from the CI run of 2026-12-25 whose table is
-in README.md (``signoff run signoff/haarfa.toml``, the input stage extracted from its layout with
-capacitance only, the other blocks from their schematics), and the crossings from ``make crossings`` of the
-same day (recorded in ``doc/crossings.md``).
+steps, and for a gain-4 compensation change that was then not built. Each review worked concrete cases
+through the plan by hand. The tables keep each fault that was shown, how the design answers it, and the
+bench or run that covers it. In the first four sections the figures come
+from the CI run that landed the change each section describes, before the second gain setting was added
+(``signoff run signoff/haarfa.toml``, the input stage extracted from its layout with capacitance only, the
+other blocks from their schematics). The last two sections, on the second gain setting, take theirs from
+the CI run whose table is in README.md and from ``make crossings`` of the same circuit (recorded in
+``doc/crossings.md``).
 
 The plan
 --------
@@ -322,18 +325,149 @@ calculation (N1 to N6). Figures are from the CI run named in README.md unless a 
      - cm_step also prints the output CM excursion over each window, and the partial steps run in
        ``make review``. No row bounds the CM over the last microsecond of a plateau.
      - cm_step_ocm_mv in every log: 51 mV at worst.
-   * - R24
-     - In gain 4 CTL falls to about 0.054 V, where the output mirror of the error amplifier is deeper in
-       triode, and the gate CM error passes 15 mV.
-     - serious for the gain-4 work
-     - Not mended yet. In gain 2 CTL stays at or above 0.076 V (fast_hot, cm 0), where the error is
-       8 mV. Driven lower by a source CM below 0 V, the error reached -16.8 mV with CTL at 0.058 V and
-       -31 mV at 0.041 V (boost_idle, fast_hot, schematic, 2026-12-25), so the requirement of 15 mV at
-       0.05 V is open and listed in signoff/pending.
-     - startup at every corner (gate CM within 15 mV); ``make review`` runs boost_idle down to -0.1 VDD.
 
 The reviewer also found the string's noise unchanged, not 3.6 nV/rtHz higher: Rin + Rin²/Rf + 2.25 Rsh
 is 8.25 kOhm both before and after, and the noise row read 45.7 nV/rtHz against 45.4 before. Checked and found
 sound by the same reviewer: the string's gain spread (1.952 to 2.044), the load it puts on the outputs,
 the supply (about 1.0 mA at tt), the boost arithmetic and the polarity of every boost, and the static
 dead zone of the adapter boost against the gate CM error.
+
+The second gain setting
+-----------------------
+
+The plan's own review of the second gain setting (R21 to R26 of its list) was worked before the design.
+R25 is in the section above. The rows below give how the landed circuit answers the others and the runs
+that cover each: the fresh-clone CI run named in README.md (commit 3cfb298), ``make crossings`` and
+``make review`` on the same circuit (2026-12-25), all with the input stage extracted except the review
+runs marked schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - R21
+     - A switch in series with a switched feedback branch at the summing node needs hundreds of um at
+       1.08 V and -40 C, whose 2 to 3 pF on each summing node takes pm_dm in gain 2 from 53.7 to about 45
+       degrees, while a small one breaks the gain flatness.
+     - serious
+     - G4 selects the tap of one string that the shift resistors hang from: Rsh2 from tap B, Rsh4 from
+       tap A, each joined to the pair gate by an NMOS switch (40/0.13 um) at VREF. No switch carries signal
+       current; the switches add 93 Ohm at slow_cold to Rsh in the common-mode path only.
+     - loops and step at g4 = 0 and 1: pm_dm 58.5 degrees in gain 2 and 64.8 in gain 4 at worst (both
+       fast_hot, cm 0); at the cold, low-rppd crossing 55.5 and 59.8. dc: gain flatness 0.017% in gain 2
+       and 0.020% in gain 4 (slow_cold), 0.021% and 0.014% at worst over the crossings.
+   * - R22
+     - Switching 40% of Cc out in gain 4 moves the zero and lowers pm_dm to about 45 to 49 degrees, and
+       raises the CM loop's crossover.
+     - serious for the plan as reviewed
+     - Cc and its nulling resistor are not switched. The lower feedback factor lowers the crossover in
+       gain 4 (4.0 to 4.8 MHz against 6.3 to 7.7) and raises pm_dm. The price is a slower step: gain-4
+       settling reads 198 to 250.1 ns, at slow_cold, cm 0, 0.1 ns over the limit, and up to 262.5 ns at
+       the hot crossings. Six attempts to speed it up are in
+       doc/notes/gain-4-settling-on-the-extracted-core.md; the row is open in signoff/pending.
+     - step and loops at g4 = 1, every corner and crossing: pm_cm 63.7 degrees at worst at the corners
+       and 60.1 at the crossings; settle_g4 (open).
+   * - R23
+     - An extra Ie unit switched in with G4 also flows at source CM VDD and takes sink headroom there;
+       with Rsh4 + Z at 3.67 kOhm the forward shift alone left 20 mV at fast_hot, and Rsh4 of 2 kOhm left
+       18.8 uA of sink current at slow_cold, CM 0.
+     - serious
+     - Rsh4 is 2 kOhm (four 500 Ohm segments, Rsh4 + Z = 4.4 kOhm) and one more Ie unit of 10 uA a side is
+       switched in with G4 through a transmission gate on its bias line. At source CM VDD the extra unit's
+       current is counted in the headroom row, which holds 30 mV.
+     - dc at g4 = 1: sink_headroom_vdd_g4 40.4 mV (fast_hot), sink_current_cm0_g4 28.5 uA (slow_cold);
+       at the crossings 51.9 mV and 33.1 uA at worst.
+   * - R24
+     - In gain 4 CTL was expected near 0.054 V at fast_hot, source CM 0, where the error amplifier's
+       output mirror is deeper in triode and the gate CM error passes 15 mV.
+     - serious
+     - The mirror is 50/2 um (doc/notes/adapter-mirror-pole-in-gain-4.md), and with Rsh4 at 2 kOhm and
+       the extra Ie unit CTL stays higher than the plan expected. Over source CM 0 to VDD at the corners and
+       the hot crossings the lowest CTL is 0.0657 V in gain 2 and 0.0677 V in gain 4 (ff_hot_low, cm 0),
+       with gate CM errors of -12.4 and -11.5 mV. Driven lower by a source CM below 0 V, the error passes
+       15 mV with CTL near 0.059 V (-16.4 mV at 0.059 V, fast_hot, gain 2), a CTL that the source range
+       does not reach.
+     - startup at g4 = 0 and 1, every corner and crossing (gate CM within 15 mV): -12.4 to +13.5 mV.
+       ``make review`` runs boost_idle (schematic) down to a source CM of -0.1 VDD in both gains.
+   * - R26
+     - With Rin 1.5 kOhm and Rf 10 kOhm the cold, low-rppd crossing gives about 3.800 in gain 4, on the
+       3.8 limit.
+     - minor
+     - The string is 2k, 2k, 10k. The gain_network review run (schematic) gives 3.879 to 4.113 ideal at
+       the corners and 3.846 to 4.145 at the rppd crossings, and 1.953 to 2.043 in gain 2.
+     - step at g4 = 1 in ``make crossings``: 3.8403 V/V at ss_cold_low_rlow, cm 1, and 4.1342 at
+       ff_hot_high_rhigh, against 3.8 and 4.2.
+
+Power-down holds with G4 at either level: at most 0.88 uA into the supply and 0.82 uA into either input
+pin at fast_hot in both gains, and the same at the crossings. The planted fault g4_decoding_inverted
+(tests/faults/) exchanges the outputs of the two G4 inverters and is caught by function_tt_g4 (1.9977 V/V
+with G4 high).
+
+A switched nulling resistor for gain 4
+--------------------------------------
+
+To speed up gain 4's step we planned to split the nulling resistor into 1.95 and 1 kOhm, with an NMOS
+switch (gate SEL2) across the 1 kOhm part, so that Rz stays 2 kOhm in gain 2 and becomes 3 kOhm in gain 4.
+Because it changes the differential loop's compensation, the change went to one reviewer who had only the
+requirements and the changed plan, and who worked it by hand. The change was not built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - S1
+     - The switch sits at O1's level, about 0.5 V, with its body at VSS. At slow NMOS, -40 C and 1.08 V
+       the threshold shift raises O1 and the switch's own threshold together, and the body effect adds
+       more, so the switch can drop out in gain 2 and leave that half with about 3 kOhm, the value whose
+       trial broke the model row.
+     - serious
+     - Not built. A transmission gate at the same level meets R21's problem again at 1.08 V and -40 C.
+     - The trial of a fixed 3 kOhm in both gains (doc/notes/gain-4-settling-on-the-extracted-core.md).
+   * - S2
+     - With the outputs held apart, the two halves' switches see different VGS and can carry different
+       Rz, which converts part of a step to common mode.
+     - minor
+     - Goes with S1.
+     - None, not built.
+   * - S3
+     - By hand the compensation zero lies near 19 MHz with 2 kOhm and near 12 MHz with 3 kOhm, not far
+       out and near 30 MHz as the plan said, so gain 2 is more sensitive to Rz than assumed.
+     - minor
+     - Taken into the note; the trials' figures stand.
+     - None.
+   * - S4
+     - The model is held to the transistors in gain 2 only.
+     - minor
+     - Stands. The model is built for gain 2, and the README and datasheet say so.
+     - model bench, gain 2.
+   * - S5
+     - The trials cover three corners at cm 0 and 1, not the crossings or pm_cm and pm_adapter, and a late
+       lobe near the band can cost more than the 39 ns of margin.
+     - minor
+     - Not built, so not run further.
+     - None.
+   * - S6
+     - Start-up and G4's state in power-down are not among the change's rows.
+     - minor
+     - Not built. For the landed circuit startup runs in both gains, and G4 has no effect in power-down.
+     - startup at g4 = 0 and 1.
+   * - S7
+     - The switch needs junction areas and the SEL2 line a wire load; the CI time of the gain-4 rows is
+       not estimated.
+     - minor
+     - Not built. The CI time is given in README.md.
+     - ``.ci/run``.
+
+Checked and found sound by the same reviewer: Rz at the normal corners, the off switch in gain 4, its
+capacitance, charge injection at a G4 edge, the states in between while G4 toggles, the DC rows, noise,
+THD at 10 kHz, power-down, and the feedback factors and crossover ratio.

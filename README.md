@@ -1,47 +1,56 @@
 # HAARFA
 
 HAARFA is a fully differential amplifier for IHP SG13G2 that drives the on-chip SAR ADC of a bridge-sensor
-interface at a closed-loop gain of 2 V/V from a 1.2 V supply. Its input common-mode range is rail to rail
-with a single PMOS input pair: an input common-mode adapter sinks a controlled current through a matched
-rppd shift resistor on each side, which holds the pair gates at a fixed VREF of 0.38 V while the source
-common mode moves from 0 V to VDD, and leaves the differential signal unchanged. The technique is that of
-Duque-Carrillo et al., "1-V Rail-to-Rail Operational Amplifiers in Standard CMOS Technology", Section III.
-As in that paper's conceptual adapter, the signal sources carry the shift current: each input pin takes
--73 uA at source CM 0 and 151 uA at source CM VDD at tt, and from -78 to 184 uA at fast_hot, equal on
-both sides (dc bench of the CI run below, extracted core).
+interface from a 1.2 V supply, at a closed-loop gain of 2 V/V with the pin G4 low and 4 V/V with G4 high.
+Its input common-mode range is rail to rail with a single PMOS input pair: an input common-mode adapter
+sinks a controlled current through a matched rppd shift resistor on each side, which holds the pair gates
+at a fixed VREF of 0.38 V while the source common mode moves from 0 V to VDD, and leaves the differential
+signal unchanged. The technique is that of Duque-Carrillo et al., "1-V Rail-to-Rail Operational Amplifiers
+in Standard CMOS Technology", Section III. As in that paper's conceptual adapter, the signal sources carry
+the shift current: in gain 2 each input pin takes -73 uA at source CM 0 and 151 uA at source CM VDD at tt,
+equal on both sides (dc bench of the CI run below, extracted core).
 
 ```
           Rs 1k        Rin 2k       Rx 2k        Rf 10k
  INP ──/\/\── pin ──/\/\── A ──/\/\── B ──────/\/\────── OUTN
-                                      │
-                                      Rsh 0.33k
-                                      │
-                                     GP ──┐   sinks, Ie, tail steering into D1P and D1N
-                                          ├─ PMOS pair ──▶ folded cascode ──▶ Miller ×2 ──▶ OUTP, OUTN
- INN ── the same string ── B' ── Rsh ── GN ┘                  ▲ CMC, CMS         │   (2 pF each)
-                                                              └──── CMFB ◀───────┘
+                           │          │
+                       Rsh4 2k    Rsh2 0.33k
+                           │          │
+                          S4         S2          NMOS tap switches at VREF, gates SEL4 and SEL2 from G4
+                           └─── GP ───┘
+                                 │    sinks, Ie and tail steering into D1P and D1N
+                                 ├─ PMOS pair ──▶ folded cascode ──▶ Miller ×2 ──▶ OUTP, OUTN
+ INN ── the same string ─────── GN                  ▲ CMC, CMS         │   (2 pF each)
+                                                    └──── CMFB ◀───────┘
  error amplifier: (GP + GN)/2 against VREF, output ERR = CTL, drives the sinks, slew boost into CTL
- bias: IBIAS 10 uA and PD, bias lines to every block
+ bias: IBIAS 10 uA, PD, and G4 decoded into SEL2 and SEL4
 ```
 
-The gain network is one string a side, source to output: Rin, tap A, Rx, tap B, Rf. The shift resistors hang
-from tap B, which carries only common-mode current from them, so B is the differential virtual ground and the
-gain is Rf / (Rs + Rin + Rx) = 2. Tap A is unused in this gain setting.
+The gain network is one string a side, source to output: Rin, tap A, Rx, tap B, Rf. The shift resistors
+carry only common-mode current, so whichever tap they hang from is the differential virtual ground. With
+G4 low, S2 conducts, B is the virtual ground and the gain is Rf / (Rs + Rin + Rx) = 2. With G4 high, S4
+conducts, A is the virtual ground and the gain is (Rx + Rf) / (Rs + Rin) = 4. No switch carries signal
+current, and each sits at the pair-gate end of its shift resistor, where the voltage is VREF, so a small
+NMOS has a low, constant on-resistance over the whole source-CM range. Gain 4 also switches one more Ie
+unit in on each side, because the reverse shift through Rsh4 at source CM 0 is larger.
 
 The main sizes, and why:
 
 | Block | Sizes |
 |---|---|
 | Gain network | 2 kOhm units of 7/53.7 um, one for Rin, one for Rx and five for Rf a side, so the strings can be interdigitated |
-| Shift resistors | 0.33 kOhm a side, four 83 Ohm segments interdigitated with dummies; with the 3.33 kOhm that tap B presents, Rsh + Z stays at 3.67 kOhm, so the gate pole and the shift currents are as with the former 2 kOhm |
+| Shift resistors, gain 2 | Rsh2 0.33 kOhm a side, four 83 Ohm segments; with the 3.33 kOhm that tap B presents, Rsh2 + Z is 3.67 kOhm, which sets the gate pole and the shift currents |
+| Shift resistors, gain 4 | Rsh4 2 kOhm a side, four 500 Ohm segments; with the 2.4 kOhm of tap A, Rsh4 + Z is 4.4 kOhm, which keeps the forward shift at source CM VDD and the reverse shift at CM 0 inside the sinks' and Ie's range, at the cost of a lower gate pole. Both sets form one interdigitated row with dummies |
+| Tap switches | NMOS 40/0.13 um, four fingers, at least 0.7 V of VGS at VREF, 93 Ohm at slow_cold; their on-resistance only adds to Rsh in the common-mode path |
 | Sinks | four 288/3.5 um units a side, 733 Ohm of degeneration (0.19 V at 260 uA), the most that the sinks' headroom at fast_hot allows |
-| Extra currents Ie | 90 uA a side, nine units degenerated by 0.4 V, enough for the reverse shift at cm 0 with low rppd plus 20 uA |
+| Extra currents Ie | 90 uA a side, nine units degenerated by 0.4 V, enough for the reverse shift at cm 0 with low rppd plus 20 uA; a tenth unit a side is switched in with G4 through a transmission gate on its bias line |
 | Pair | four 80/1 um units a side at 45 uA, a common-centroid array with dummies |
 | Tail steering | 160/1 um a side from the pair's tail into D1P and D1N, gates at VCL, 87 to 115 mV above VREF (a tap of the VREF divider behind 200 kOhm and 3 pF) |
-| Error amplifier | pseudo-differential, 30 uA tail in six 40/2 um units; an up boost adds 36 times the part of one sense unit's current above 7.5 uA into CTL (84 uA at most), with a second 1 uA threshold so that it carries nothing at the working point |
+| Error amplifier | pseudo-differential, 30 uA tail in six 40/2 um units, output mirror 50/2 um, whose small gate keeps its pole clear of the adapter's crossover in gain 4; an up boost adds 36 times the part of one sense unit's current above 7.5 uA into CTL (84 uA at most), with a second 1 uA threshold so that it carries nothing at the working point |
 | Folded cascode | PMOS loads 240/2 um in strong inversion degenerated by 0.1 V, NMOS folding sinks 240/4 um |
 | Output stages | NMOS driver 20/1 um, PMOS source 1000/1 um at about 210 uA, Cc 4.7 pF, nulling resistor 2 kOhm |
 | Output CM loop | the whole folding current: a fast path (6/2 um on CMC) and a slow path (the folding sinks behind 1 MOhm and 4 pF), precharged from a replica for 7 us after power-down |
+| Bias and G4 | IBIAS mirrored in 10 uA units; PD and G4 decoded by minimum inverters into PDN, PDB, SEL2 and SEL4 |
 
 The output CM loop needs DC gain to hold the outputs within 10 mV of VDD/2, yet must cross over below the
 differential loop. Its error amplifier has diode loads and no voltage gain of its own, so at DC the whole
@@ -79,80 +88,135 @@ It writes the parameters into its run folder, compiles the model with Icarus (fi
 step and 1 ns for the long record, timescale 1 ns / 1 ps), and runs the self-checking testbench
 model/haarfa_tb.sv, which stops on any unknown or non-finite output. The worst settling error over the
 three source CMs is model.settle_error_pct. The same bench runs a 1 ms record of 1.6 Vppd at 10 kHz while
-the source CM goes from 0 to VDD and back, and prints its THD.
+the source CM goes from 0 to VDD and back, and prints its THD. The model and its bench cover gain 2 (G4
+low); gain 4 is not modelled yet.
 
 ## Results
 
-The figures below are those of one run of `make test` on 2026-12-25, which ends in `signoff run` on both
-configurations (signoff 1.6c); both ended in SIGNOFF PASS. `.ci/run` in a fresh clone with an empty HOME
-printed the same two tables, in 8.4 minutes on 8 cores. The corners are tt (1.2 V, 27 C), slow_cold
-(ss, 1.08 V, -40 C, rppd and MIM high) and fast_hot (ff, 1.32 V, 105 C, rppd and MIM low), and cm is the
-source common mode as a fraction of VDD. The offset and CMRR rows are 30 fixed-seed mismatch samples at tt.
-In every row the input stage haarfa_input is simulated from its extracted layout (capacitance only), and
-the other blocks from their schematics with estimated wire loads, which is why signoff's status reads "on
-the schematic". The model rows compare the model with the transistors of that same circuit (model_settle)
-or come from the model alone (thd). The last nine rows are the project's own. signoff/pending holds two
-rows of the project's own, neither judged by these configurations: the adapter's gate CM at a CTL below
-0.06 V, which gain 2 does not reach (doc/design_review.rst, R24), and the full-swing THD at the two hot
-crossings with a 1.08 V supply, -64.1 dBc at worst (doc/crossings.md).
+The figures below come from one fresh-clone run of `.ci/run` with an empty HOME on 2026-12-25, on the
+commit that landed the second gain setting (3cfb298); `make test` ends in `signoff run` on both
+configurations (signoff 1.6c). signoff/haarfa_input.toml ended in SIGNOFF PASS. signoff/haarfa.toml ended
+in SIGNOFF OPEN: every row is met except the gain-4 settling, 250.1 ns against 250 at slow_cold, cm 0, which
+stands in signoff/pending with its attempts (doc/notes/gain-4-settling-on-the-extracted-core.md). That run
+shared the machine with other simulations and took 35 minutes; the time of a run alone is given under
+"Using it". The corners are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, rppd and MIM high) and fast_hot
+(ff, 1.32 V, 105 C, rppd and MIM low), and cm is the source common mode as a fraction of VDD. Offset and
+CMRR are 30 fixed-seed mismatch samples at tt. In every row the input stage haarfa_input is simulated from
+its extracted layout (capacitance only), and the other blocks from their schematics with estimated wire
+loads, which is why signoff's status reads "on the schematic".
+
+| Parameter | Limit | Gain 2, worst | Gain 4, worst |
+|---|---|---|---|
+| Closed-loop gain at tt, 1 kOhm sources included | 1.99 to 2.01, 3.98 to 4.02 V/V | 1.9977 | 3.9934 |
+| Closed-loop gain at every corner | 1.9 to 2.1, 3.8 to 4.2 V/V | 1.9585 to 2.0320 | 3.8656 to 4.1081 |
+| 0.1% settling of a 0.8 Vppd output step | at most 250 ns | 195.3 ns | 250.1 ns, missed (pending) |
+| Offset sigma at source CM 0, VDD/2, VDD | at most 2, 2, 3.5 mV | 0.77, 0.80, 1.05 mV | 0.68, 0.75, 0.99 mV |
+| DC CMRR over source CM 0 to VDD, worst sample | at least 48 dB | 53.6 dB | 54.4 dB |
+| Gain change over source CM 0 to VDD | at most 0.3% | 0.017% | 0.020% |
+| Phase margin, differential loop | at least 50 deg | 58.5 deg | 64.8 deg |
+| Phase margin, adapter loop | at least 50 deg | 64.0 deg | 60.2 deg |
+| Phase margin, output CM loop | at least 50 deg (own bound 55) | 64.0 deg | 63.7 deg |
+| Start-up after power-down | working | working | working |
+| Input noise at 100 kHz, source CM VDD, tt | at most 60 nV/rtHz | 46.6 nV/rtHz | 44.9 nV/rtHz |
+| Supply current at tt | at most 2 mA | 0.98 mA | 1.00 mA |
+| Supply current with PD high | at most 1 uA | 0.88 uA | 0.88 uA |
+| Current into either input pin with PD high | at most 1 uA | 0.82 uA | 0.82 uA |
+| Output CM against VDD/2 over the source-CM sweep | at most 10 mV | 3.5 mV | 3.5 mV |
+| Sink VDS - VDSAT at source CM 0 and VDD | at least 30 mV | 207, 38.8 mV | 207, 40.4 mV |
+| Least sink current at source CM 0 | at least 20 uA | 27.1 uA | 28.5 uA |
+| Recovery after a source-CM step of VDD | at most 1000 ns | 424 ns | 475 ns |
+| THD, 1.6 Vppd at 10 kHz, source CM held, transistors | at most -70 dBc | -79.6 dBc | -73.5 dBc |
+| Settling after a G4 edge into this gain, Vid 0.1 V | at most 1000 ns | 179.8 ns | 243.5 ns |
+| Model against transistors, 0.1% settling | at most 15% | 5.7% | not modelled |
+| THD, source CM swept rail to rail, model (stretch) | at most -70 dBc | -81.5 dBc | not modelled |
+
+The rows from the power-down currents on, the 55-degree bound of the CM loop and every gain-4 row are the
+project's own. The model is built for gain 2 only. The full table that signoff printed:
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Closed-loop differential gain at typical, 1 kOhm sources included | at least 1.99, at most 2.01 | 1.9978 | V/V | tt cm=1 | 1.9978 | 1.9979 | met on the schematic |
-| Closed-loop differential gain at every corner, 1 kOhm sources included | at least 1.9, at most 2.1 | 1.9586 | V/V | fast_hot cm=1 | 1.9586 | 2.032 | met on the schematic |
-| 0.1% settling of a 0.8 Vppd output step | at most 250 | 185.8 | ns | fast_hot cm=1 | 174.28 | 185.8 | met on the schematic |
-| Input offset sigma, source common mode 0 V | at most 2 | 0.9265 | mV | tt, sigma of 30 samples | 0.9265 | 0.9265 | met on the schematic |
-| Input offset sigma, source common mode VDD/2 | at most 2 | 0.99701 | mV | tt, sigma of 30 samples | 0.99701 | 0.99701 | met on the schematic |
-| Input offset sigma, source common mode VDD | at most 3.5 | 1.2026 | mV | tt, sigma of 30 samples | 1.2026 | 1.2026 | met on the schematic |
-| Input offset sigma at VDD/2, stretch | at most 1 | 0.99701 | mV | tt, sigma of 30 samples | 0.99701 | 0.99701 | met on the schematic (stretch) |
-| DC CMRR, source common mode 0 V to VDD, each of 30 samples | at least 48 | 55.655 | dB | tt sample 30 | 55.655 | 86.904 | met on the schematic |
-| Closed-loop gain change, peak to peak, source common mode 0 V to VDD | at most 0.3 | 0.0091812 | % | fast_hot | 0.0038525 | 0.0091812 | met on the schematic |
-| Phase margin of the differential loop | at least 50 | 58.719 | deg | fast_hot cm=0 | 58.719 | 65.06 | met on the schematic |
-| Phase margin of the input common-mode adapter loop, 1 kOhm sources | at least 50 | 55.99 | deg | slow_cold cm=1 | 55.99 | 86.481 | met on the schematic |
-| Phase margin of the output common-mode loop | at least 50 | 62.135 | deg | tt cm=0 | 62.135 | 65.009 | met on the schematic |
+| Closed-loop differential gain at typical, 1 kOhm sources included | at least 1.99, at most 2.01 | 1.9977 | V/V | tt cm=1 | 1.9977 | 1.9979 | met on the schematic |
+| Closed-loop differential gain at every corner, 1 kOhm sources included | at least 1.9, at most 2.1 | 1.9585 | V/V | fast_hot cm=1 | 1.9585 | 2.032 | met on the schematic |
+| 0.1% settling of a 0.8 Vppd output step | at most 250 | 195.25 | ns | fast_hot cm=1 | 155.89 | 195.25 | met on the schematic |
+| Input offset sigma, source common mode 0 V | at most 2 | 0.77205 | mV | tt, sigma of 30 samples | 0.77205 | 0.77205 | met on the schematic |
+| Input offset sigma, source common mode VDD/2 | at most 2 | 0.79595 | mV | tt, sigma of 30 samples | 0.79595 | 0.79595 | met on the schematic |
+| Input offset sigma, source common mode VDD | at most 3.5 | 1.0504 | mV | tt, sigma of 30 samples | 1.0504 | 1.0504 | met on the schematic |
+| Input offset sigma at VDD/2, stretch | at most 1 | 0.79595 | mV | tt, sigma of 30 samples | 0.79595 | 0.79595 | met on the schematic (stretch) |
+| DC CMRR, source common mode 0 V to VDD, each of 30 samples | at least 48 | 53.563 | dB | tt sample 24 | 53.563 | 84.211 | met on the schematic |
+| Closed-loop gain change, peak to peak, source common mode 0 V to VDD | at most 0.3 | 0.016581 | % | slow_cold | 0.0089618 | 0.016581 | met on the schematic |
+| Phase margin of the differential loop | at least 50 | 58.513 | deg | fast_hot cm=0 | 58.513 | 68.249 | met on the schematic |
+| Phase margin of the input common-mode adapter loop, 1 kOhm sources | at least 50 | 64.026 | deg | slow_cold cm=0.5 | 64.026 | 88.688 | met on the schematic |
+| Phase margin of the output common-mode loop | at least 50 | 63.982 | deg | tt cm=0 | 63.982 | 66.127 | met on the schematic |
 | Working point reached after power-down is released, no stuck state | at least 1 | 1 |  | tt cm=0 | 1 | 1 | met on the schematic |
-| Input noise at 100 kHz, source common mode VDD, 1 kOhm sources included | at most 60 | 45.7 | nV/rtHz | tt cm=1 | 45.7 | 45.7 | met on the schematic |
-| Supply current at 1.2 V, 27 C, source common mode VDD | at most 2 | 0.99349 | mA | tt cm=1 | 0.99349 | 0.99349 | met on the schematic |
-| Model against transistors, 0.1% settling time | at most 15 | 7.202 | % | slow_cold | 0.82642 | 7.202 | met on the schematic |
-| THD, 1.6 Vppd at 10 kHz, source common mode swept rail to rail, model | at most -70 | -81.551 | dBc | slow_cold | -85.671 | -81.551 | met on the schematic (stretch) |
-| Supply current with PD high | at most 1 | 0.90015 | uA | fast_hot cm=0 | 0.0001142 | 0.90015 | met on the schematic |
-| Current into either input pin with PD high | at most 1 | 0.85445 | uA | fast_hot cm=1 | 6.1836e-06 | 0.85445 | met on the schematic |
-| Output common mode against VDD/2, worst over the source common-mode sweep | at most 10 | 5.2209 | mV | slow_cold | 0.31175 | 5.2209 | met on the schematic |
-| VDS - VDSAT of the adapter sinks, source common mode 0 V | at least 30 | 207.68 | mV | fast_hot | 207.68 | 269.89 | met on the schematic |
-| VDS - VDSAT of the adapter sinks, source common mode VDD | at least 30 | 36.907 | mV | fast_hot | 36.907 | 119.66 | met on the schematic |
-| Least adapter sink current, source common mode 0 V | at least 20 | 25.592 | uA | slow_cold | 25.592 | 49.949 | met on the schematic |
-| Recovery to 0.2 mV of Vod after a source-CM step of VDD in 10 ns, the worse edge | at most 1000 | 394.16 | ns | fast_hot | 292.59 | 394.16 | met on the schematic |
-| THD, 1.6 Vppd at 10 kHz, source common mode held fixed, transistors | at most -70 | -80.341 | dBc | slow_cold cm=1 | -85.705 | -80.341 | met on the schematic |
-| Phase margin of the output common-mode loop, the design's own bound | at least 55 | 62.135 | deg | tt cm=0 | 62.135 | 65.009 | met on the schematic |
+| Input noise at 100 kHz, source common mode VDD, 1 kOhm sources included | at most 60 | 46.566 | nV/rtHz | tt cm=1 | 46.566 | 46.566 | met on the schematic |
+| Supply current at 1.2 V, 27 C, source common mode VDD | at most 2 | 0.98375 | mA | tt cm=1 | 0.98375 | 0.98375 | met on the schematic |
+| Model against transistors, 0.1% settling time | at most 15 | 5.7353 | % | slow_cold | 0.86941 | 5.7353 | met on the schematic |
+| THD, 1.6 Vppd at 10 kHz, source common mode swept rail to rail, model | at most -70 | -81.513 | dBc | slow_cold | -85.804 | -81.513 | met on the schematic (stretch) |
+| Supply current with PD high | at most 1 | 0.8808 | uA | fast_hot cm=0 | 0.00013163 | 0.8808 | met on the schematic |
+| Current into either input pin with PD high | at most 1 | 0.82371 | uA | fast_hot cm=1 | 5.1707e-06 | 0.82371 | met on the schematic |
+| Output common mode against VDD/2, worst over the source common-mode sweep | at most 10 | 3.4551 | mV | fast_hot | 0.9186 | 3.4551 | met on the schematic |
+| VDS - VDSAT of the adapter sinks, source common mode 0 V | at least 30 | 206.95 | mV | fast_hot | 206.95 | 267.86 | met on the schematic |
+| VDS - VDSAT of the adapter sinks, source common mode VDD | at least 30 | 38.801 | mV | fast_hot | 38.801 | 122.7 | met on the schematic |
+| Least adapter sink current, source common mode 0 V | at least 20 | 27.081 | uA | slow_cold | 27.081 | 50.626 | met on the schematic |
+| Recovery to 0.2 mV of Vod after a source-CM step of VDD in 10 ns, the worse edge | at most 1000 | 423.53 | ns | fast_hot | 318.24 | 423.53 | met on the schematic |
+| THD, 1.6 Vppd at 10 kHz, source common mode held fixed, transistors | at most -70 | -79.559 | dBc | slow_cold cm=1 | -85.96 | -79.559 | met on the schematic |
+| Phase margin of the output common-mode loop, the design's own bound | at least 55 | 63.982 | deg | tt cm=0 | 63.982 | 66.127 | met on the schematic |
+| Closed-loop differential gain at typical in gain 4, 1 kOhm sources included | at least 3.98, at most 4.02 | 3.9934 | V/V | tt cm=0.5 g4=1 | 3.9934 | 3.9935 | met on the schematic |
+| Closed-loop differential gain at every corner in gain 4, 1 kOhm sources included | at least 3.8, at most 4.2 | 3.8656 | V/V | fast_hot cm=0 g4=1 | 3.8656 | 4.1081 | met on the schematic |
+| 0.1% settling of a 0.8 Vppd output step in gain 4 | at most 250 | 250.1 | ns | slow_cold cm=0 g4=1 | 197.95 | 250.1 | missed on the schematic |
+| Input offset sigma in gain 4, source common mode 0 V | at most 2 | 0.6816 | mV | tt g4=1, sigma of 30 samples | 0.6816 | 0.6816 | met on the schematic |
+| Input offset sigma in gain 4, source common mode VDD/2 | at most 2 | 0.75103 | mV | tt g4=1, sigma of 30 samples | 0.75103 | 0.75103 | met on the schematic |
+| Input offset sigma in gain 4, source common mode VDD | at most 3.5 | 0.98709 | mV | tt g4=1, sigma of 30 samples | 0.98709 | 0.98709 | met on the schematic |
+| DC CMRR in gain 4, source common mode 0 V to VDD, each of 30 samples | at least 48 | 54.395 | dB | tt g4=1 sample 2 | 54.395 | 98.143 | met on the schematic |
+| Closed-loop gain change in gain 4, peak to peak, source common mode 0 V to VDD | at most 0.3 | 0.019519 | % | slow_cold g4=1 | 0.0027717 | 0.019519 | met on the schematic |
+| Phase margin of the differential loop in gain 4 | at least 50 | 64.81 | deg | fast_hot cm=0 g4=1 | 64.81 | 71.729 | met on the schematic |
+| Phase margin of the input common-mode adapter loop in gain 4, 1 kOhm sources | at least 50 | 60.241 | deg | slow_cold cm=0.5 g4=1 | 60.241 | 85.282 | met on the schematic |
+| Phase margin of the output common-mode loop in gain 4 | at least 50 | 63.65 | deg | tt cm=0 g4=1 | 63.65 | 66.39 | met on the schematic |
+| Phase margin of the output common-mode loop in gain 4, the design's own bound | at least 55 | 63.65 | deg | tt cm=0 g4=1 | 63.65 | 66.39 | met on the schematic |
+| Working point reached after power-down is released in gain 4, no stuck state | at least 1 | 1 |  | tt cm=0 g4=1 | 1 | 1 | met on the schematic |
+| Input noise at 100 kHz in gain 4, source common mode VDD, 1 kOhm sources included | at most 60 | 44.858 | nV/rtHz | tt cm=1 g4=1 | 44.858 | 44.858 | met on the schematic |
+| Supply current in gain 4 at 1.2 V, 27 C, source common mode VDD | at most 2 | 1.0032 | mA | tt cm=1 g4=1 | 1.0032 | 1.0032 | met on the schematic |
+| Supply current with PD high and G4 high | at most 1 | 0.8762 | uA | fast_hot cm=0 g4=1 | 0.00013025 | 0.8762 | met on the schematic |
+| Current into either input pin with PD high and G4 high | at most 1 | 0.82458 | uA | fast_hot cm=1 g4=1 | 4.7317e-06 | 0.82458 | met on the schematic |
+| Output common mode against VDD/2 in gain 4, worst over the source common-mode sweep | at most 10 | 3.549 | mV | fast_hot g4=1 | 0.9265 | 3.549 | met on the schematic |
+| VDS - VDSAT of the adapter sinks in gain 4, source common mode 0 V | at least 30 | 207.38 | mV | fast_hot g4=1 | 207.38 | 266.7 | met on the schematic |
+| VDS - VDSAT of the adapter sinks in gain 4, source common mode VDD | at least 30 | 40.367 | mV | fast_hot g4=1 | 40.367 | 120.25 | met on the schematic |
+| Least adapter sink current in gain 4, source common mode 0 V | at least 20 | 28.549 | uA | slow_cold g4=1 | 28.549 | 47.925 | met on the schematic |
+| Recovery to 0.2 mV of Vod in gain 4 after a source-CM step of VDD in 10 ns, the worse edge | at most 1000 | 475.48 | ns | fast_hot g4=1 | 345.94 | 475.48 | met on the schematic |
+| THD in gain 4, 1.6 Vppd at 10 kHz, source common mode held fixed, transistors | at most -70 | -73.451 | dBc | slow_cold cm=1 g4=1 | -82.452 | -73.451 | met on the schematic |
+| Settling to 0.1% of the new Vod after G4 rises or falls, Vid 0.1 V, the worse edge | at most 1000 | 243.5 | ns | tt cm=0 | 171.63 | 243.5 | met on the schematic |
+| Gain and output CM right before and after each G4 edge, no stuck state | at least 1 | 1 |  | tt cm=0 | 1 | 1 | met on the schematic |
 
-The stretch offset row at VDD/2 is met by 0.3%. A sigma from 30 samples carries about 13% of statistical
-uncertainty, and every change of the netlist deals the fixed seeds to the devices afresh: the same core
-read 0.64 and 0.79 mV in its own row with steering devices of two sizes that add no offset of their own.
+signoff/pending holds two rows. settle_g4 is judged by this configuration and reads 250.1 ns. The full-swing
+THD at the two hot crossings with a 1.08 V supply (-64.0 dBc in gain 2 and -59.1 in gain 4, doc/crossings.md)
+is the project's own open item, which no configuration of CI runs.
+
+The stretch offset row at VDD/2 reads 0.80 mV. A sigma from 30 samples carries about 13% of statistical
+uncertainty, and every change of the netlist deals the fixed seeds to the devices afresh.
 
 The drawn core alone (signoff/haarfa_input.toml) passed DRC with no error, matched in LVS, and the extracted
-core's own offset row read as below, with SIGNOFF PASS. The layout is 525 x 413 um (0.217 mm2), a first
+core's own offset row read as below, with SIGNOFF PASS. The layout is 528.1 x 462.7 um (0.244 mm2), a
 placement in rows that leaves much of that area empty.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Offset sigma of the input stage alone (adapter and PMOS pair, drawn and extracted), referred to the source through the gain network's noise gain of 1.5; half the 2 mV budget's variance | at most 1.41 | 0.78722 | mV | tt cm=0.5, sigma of 30 samples | 0.71905 | 0.78722 | met |
+| Offset sigma of the input stage alone (adapter and PMOS pair, drawn and extracted), referred to the source through the gain network's noise gain of 1.5; half the 2 mV budget's variance | at most 1.41 | 0.76985 | mV | tt cm=0.5, sigma of 30 samples | 0.63812 | 0.76985 | met |
 
-The same run's noise bench printed 38.5 nV/rtHz at cm 0 and 44.0 at cm 0.5, which no row judges. The
-cm_step bench printed these recoveries, the peak differential error and the output CM excursion:
+The cm_step bench of the same run printed these recoveries, the peak differential error and the output CM
+excursion:
 
-| Corner | Rising edge | Falling edge | Peak Vod error | Output CM excursion |
-|---|---|---|---|---|
-| tt | 329 ns | 335 ns | 3.8 mV | 38 mV |
-| slow_cold | 285 ns | 293 ns | 4.3 mV | 51 mV |
-| fast_hot | 394 ns | 393 ns | 3.8 mV | 32 mV |
+| Corner | Gain | Rising edge | Falling edge | Peak Vod error | Output CM excursion |
+|---|---|---|---|---|---|
+| tt | 2 | 312 ns | 363 ns | 3.8 mV | 32 mV |
+| slow_cold | 2 | 283 ns | 318 ns | 2.7 mV | 42 mV |
+| fast_hot | 2 | 363 ns | 424 ns | 3.9 mV | 38 mV |
+| tt | 4 | 357 ns | 401 ns | 4.5 mV | 40 mV |
+| slow_cold | 4 | 318 ns | 346 ns | 3.5 mV | 48 mV |
+| fast_hot | 4 | 425 ns | 475 ns | 5.0 mV | 42 mV |
 
-Before this repair the same step took 2.5 us at tt, with 184 mV of peak error and the output CM 0.58 V
-away (an earlier version of the cm_step bench, which started from its operating point, on the circuit with the
-string in place and nothing else changed, extracted core, 2026-12-25). The six corner crossings
-are in doc/crossings.md, from `make crossings`.
-
-doc/datasheet.md sets these figures out per parameter, with the model's parameters, the error budget of
-offset, CMRR and gain, the input-pin current, the power-down currents and the area.
+The six corner crossings, in both gains, are in doc/crossings.md, from `make crossings`. doc/datasheet.md
+sets these figures out per parameter, with the model's parameters, the error budget of offset, CMRR and
+gain, the input-pin current, the power-down currents and the area.
 
 ## Planted faults
 
@@ -161,8 +225,9 @@ fail. tests/faults/make_patches.py writes the patches from the current sources.
 
 | Fault | Patch | Caught by | In the CI run |
 |---|---|---|---|
-| adapter_inputs_swapped | the error amplifier's inputs and VREF exchanged in haarfa_input, schematic and layout | function_tt | gain 1.9861 at tt, cm 0, every cm below 1.99 |
-| halved_cc | Cc of both output stages drawn at half its area (2.35 pF) | pm_dm | 36.1 deg at fast_hot, cm 0; every run below 50 |
+| adapter_inputs_swapped | the error amplifier's inputs and VREF exchanged in haarfa_input, schematic and layout | function_tt | gain 1.9857 at tt, cm 0; 1.9857 to 1.9871 over the three CMs, every one below 1.99 |
+| halved_cc | Cc of both output stages drawn at half its area (2.35 pF) | pm_dm | 36.2 deg at fast_hot, cm 0; all nine runs from 36.2 to 46.3 |
+| g4_decoding_inverted | the two G4 inverters in haarfa_bias give SEL2 and SEL4 the wrong sense, so G4 high selects tap B | function_tt_g4 | gain 1.9977 at tt, cm 1, with G4 high; 1.9977 to 1.9979 over the three CMs |
 | pair_device_crossed | one pair device of the core's array drawn on the other side | LVS of haarfa_input | no match |
 
 The swapped inputs are now caught by a narrow margin (the gain 0.6% low, against -0.055 V/V before the
@@ -170,19 +235,19 @@ slew boost). The patch swaps the four main devices of the error amplifier but no
 which still compares the gates with VREF. Where the faulty loop then settles was not traced.
 
 The halved Cc also moves the model's settling time. `make model-fault` runs the model bench and the loop
-gains at tt on a copy with the patch applied (run of 2026-12-25, extracted core); the product's figures are
-those of the make test run above:
+gains at tt on a copy with the patch applied (run of 2026-12-25 on the landed gain-4 circuit, extracted
+core); the product's figures are those of the CI run above:
 
 | Settling at tt, model / transistors | cm 0 | cm 0.5 | cm 1 |
 |---|---|---|---|
-| Product | 167.8 / 174.4 ns | 172.3 / 177.8 ns | 175.8 / 180.8 ns |
-| halved_cc | 214.2 / 214.2 ns | 217.2 / 216.9 ns | 220.0 / 219.8 ns |
+| Product | 178.6 / 184.9 ns | 183.1 / 188.1 ns | 185.8 / 190.7 ns |
+| halved_cc | 226.2 / 226.3 ns | 228.2 / 227.8 ns | 228.4 / 227.3 ns |
 
-The same run of the faulty copy gave pm_dm of 38.8 to 40.7 degrees at tt, and pm_cm of 54.8 to 55.5
-degrees, under the project's own 55-degree row at cm 0.5 and 1, because the CM loop crosses over higher
-with the smaller Cc. The model agreed with the faulty transistors within 0.13%.
+The same run of the faulty copy gave pm_dm of 38.6 to 41.6 degrees at tt in gain 2 and 45.0 to 49.1 in
+gain 4, and pm_cm of 57.6 to 58.9 degrees, because the CM loop crosses over higher with the smaller Cc. The
+model agreed with the faulty transistors within 0.48%.
 
-HAARFA has no synthesised logic: PD is a static level decoded by transistor inverters, so the project has
+HAARFA has no synthesised logic: PD and G4 are static levels decoded by transistor inverters, so the project has
 no logic bench, no OpenROAD flow and no logic fault.
 
 ## Using it
@@ -208,8 +273,8 @@ Longer runs, outside CI:
 
 | Command | What it does |
 |---|---|
-| `make crossings` | step, dc, loops, startup, cm_step and swing at the six corner crossings that the ranges allow; results in doc/crossings.md |
-| `make review` | The design review's runs: the pair-gate pole with the pair's operating point, the gain network's resistors, the dc samples with mismatch on the sinks only, the idle currents of the slew boost and the tail steering with the gate CM error against CTL, and source-CM steps of a tenth, a quarter and half of VDD |
+| `make crossings` | step, dc, loops, startup, cm_step, swing and mode at the six corner crossings that the ranges allow, in both gains; results in doc/crossings.md |
+| `make review` | The design review's runs: the pair-gate pole with the pair's operating point, the gain network's resistors, the dc samples with mismatch on the sinks only, the idle currents of the slew boost and the tail steering with the gate CM error against CTL in both gains, and source-CM steps of a tenth, a quarter and half of VDD |
 | `make model-fault` | The model bench and the loop gains at tt on a copy with the halved-Cc fault; succeeds when pm_dm misses |
 | `make pictures` | Redraws layout/haarfa_input.png from the layout script |
 | `make plots` | Redraws the datasheet's plots in doc/ from the runs of the last `make test` (matplotlib in build/venv) |
@@ -224,7 +289,7 @@ The pins and their electrical characteristics are in doc/datasheet.md.
 |---|---|
 | spice/ | One hand-written subcircuit a file: haarfa_bias, haarfa_input (adapter and PMOS pair), haarfa_fold, haarfa_out, haarfa_cmfb, haarfa_gain, and the top cell haarfa |
 | layout/ | haarfa_input.py, the klayout.db script that draws the core into build/layout/, and a picture of it |
-| bench/ | ngspice testbenches (step, dc, loops, startup, noise, supply, cm_step, swing, core, gate_pole, gain_network, boost_idle), the scripts that read four of them (noise_shares.py, startup_working.py, cm_step.py, swing.py), and the model bench: model.py, its measurements model_measure.py and its block decks model_range.sp and model_stage.sp |
+| bench/ | ngspice testbenches (step, dc, loops, startup, noise, supply, cm_step, swing, mode, core, gate_pole, gain_network, boost_idle), the scripts that read five of them (noise_shares.py, startup_working.py, cm_step.py, swing.py, mode.py), and the model bench: model.py, its measurements model_measure.py and its block decks model_range.sp and model_stage.sp |
 | model/ | haarfa.sv, the real-number model, and haarfa_tb.sv, its self-checking testbench |
 | signoff/ | haarfa.toml (the amplifier, with the core extracted) and haarfa_input.toml (the core alone), equal copies of the specification's locked limits, pending, and crossings/ for `make crossings` |
 | review/ | sink_mismatch.py, the run with mismatch on the sinks only |
@@ -232,8 +297,9 @@ The pins and their electrical characteristics are in doc/datasheet.md.
 | doc/ | datasheet.md with its plots (made by plots.py), design_review.rst, crossings.md, and notes/ on each design failure met |
 
 The benches feed the inputs through 1 kOhm per side with 2 ns edges, load each output with 2 pF, take
-IBIAS from its own source and set the source common mode as cm times VDD. cm_step moves the source common
-mode itself with 10 ns edges, and swing drives a 10 kHz sine. The schematics of the blocks
+IBIAS from its own source, set the source common mode as cm times VDD and drive G4 from a parameter g4
+(0 by default, 1 for the gain-4 rows). cm_step moves the source common mode itself with 10 ns edges, swing
+drives a 10 kHz sine, and mode toggles G4 with 2 ns edges at Vid 0.1 V. The schematics of the blocks
 that are not drawn carry their estimated wire loads as explicit capacitors. The drawn core has none,
 because every row simulates its extracted layout. Benches read the sink and tail currents through
 replicas of the kit devices at the core's node voltages, because the extracted devices carry no names.
