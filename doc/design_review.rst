@@ -337,7 +337,7 @@ The second gain setting
 
 The plan's own review of the second gain setting (R21 to R26 of its list) was worked before the design.
 R25 is in the section above. The rows below give how the landed circuit answers the others and the runs
-that cover each: the fresh-clone CI run named in README.md (commit 3cfb298), ``make crossings`` and
+that cover each: the fresh-clone CI run named in README.md (commit 4f9a5a7), ``make crossings`` and
 ``make review`` on the same circuit (2026-12-25), all with the input stage extracted except the review
 runs marked schematic.
 
@@ -459,13 +459,14 @@ requirements and the changed plan, and who worked it by hand. The change was not
    * - S6
      - Start-up and G4's state in power-down are not among the change's rows.
      - minor
-     - Not built. For the landed circuit startup runs in both gains, and G4 has no effect in power-down.
+     - Not built. For the landed circuit startup runs in both gains, and the power-down currents read
+       the same with G4 at either level.
      - startup at g4 = 0 and 1.
    * - S7
      - The switch needs junction areas and the SEL2 line a wire load; the CI time of the gain-4 rows is
        not estimated.
      - minor
-     - Not built. The CI time is given in README.md.
+     - Not built.
      - ``.ci/run``.
 
 Checked and found sound by the same reviewer: Rz at the normal corners, the off switch in gain 4, its

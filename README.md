@@ -94,12 +94,11 @@ low); gain 4 is not modelled yet.
 ## Results
 
 The figures below come from one fresh-clone run of `.ci/run` with an empty HOME on 2026-12-25, on the
-commit that landed the second gain setting (3cfb298); `make test` ends in `signoff run` on both
+commit that landed the second gain setting (4f9a5a7); `make test` ends in `signoff run` on both
 configurations (signoff 1.6c). signoff/haarfa_input.toml ended in SIGNOFF PASS. signoff/haarfa.toml ended
 in SIGNOFF OPEN: every row is met except the gain-4 settling, 250.1 ns against 250 at slow_cold, cm 0, which
 stands in signoff/pending with its attempts (doc/notes/gain-4-settling-on-the-extracted-core.md). That run
-shared the machine with other simulations and took 35 minutes; the time of a run alone is given under
-"Using it". The corners are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, rppd and MIM high) and fast_hot
+shared the machine with other simulations and took 35 minutes. The corners are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, rppd and MIM high) and fast_hot
 (ff, 1.32 V, 105 C, rppd and MIM low), and cm is the source common mode as a fraction of VDD. Offset and
 CMRR are 30 fixed-seed mismatch samples at tt. In every row the input stage haarfa_input is simulated from
 its extracted layout (capacitance only), and the other blocks from their schematics with estimated wire

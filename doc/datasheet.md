@@ -38,7 +38,7 @@ offset.
 
 ## Electrical characteristics
 
-Every figure below is from the fresh-clone `.ci/run` of 2026-12-25 on commit 3cfb298 (signoff 1.6c;
+Every figure below is from the fresh-clone `.ci/run` of 2026-12-25 on commit 4f9a5a7 (signoff 1.6c;
 signoff/haarfa_input.toml SIGNOFF PASS, signoff/haarfa.toml SIGNOFF OPEN with settle_g4 pending), unless
 the text says otherwise. Every row simulates the input stage haarfa_input from its extracted layout
 (capacitance only) and the other blocks from their schematics with estimated wire loads. "Model" means the
