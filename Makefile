@@ -52,7 +52,7 @@ unit:
 # drawn cores, from their klayout.db scripts
 layout: $(LAYOUTS)
 
-build/layout/%.gds: layout/%.py
+build/layout/%.gds: layout/%.py layout/draw.py
 	$(KLAYOUT_PYTHON) $< $@
 
 # the committed pictures, remade by hand after a layout change
