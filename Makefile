@@ -2,7 +2,8 @@
 SIGNOFF ?= signoff
 PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
-LAYOUTS := build/layout/haarfa_input.gds
+BLOCKS := haarfa_bias haarfa_gain haarfa_input haarfa_fold haarfa_out haarfa_cmfb
+LAYOUTS := $(BLOCKS:%=build/layout/%.gds) build/layout/haarfa.gds
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := step dc loops startup noise supply cm_step swing mode
 
@@ -49,11 +50,19 @@ model-fault:
 unit:
 	$(PYTHON) -m unittest discover -s tests -p 'test_*.py' -v
 
-# drawn cores, from their klayout.db scripts
-layout: $(LAYOUTS)
+# the drawn blocks and the top cell, from their klayout.db scripts
+layout: $(LAYOUTS) build/spice/haarfa.spice
 
 build/layout/%.gds: layout/%.py layout/draw.py
 	$(KLAYOUT_PYTHON) $< $@
+
+build/layout/haarfa.gds: layout/haarfa.py layout/draw.py $(BLOCKS:%=build/layout/%.gds)
+	$(KLAYOUT_PYTHON) $< $@
+
+# the top cell's schematic for its LVS, without the estimated wire loads that its drawn wires replace
+build/spice/haarfa.spice: spice/haarfa.spice
+	mkdir -p $(@D)
+	sed -e '/^\* wire loads between the blocks/,/^\.ends/{/^\.ends/!d}' -e 's|^\.include |.include ../../spice/|' $< > $@
 
 # the committed pictures, remade by hand after a layout change
 pictures: $(LAYOUTS)

@@ -20,6 +20,7 @@ STUB = 0.3        # Metal2 stubs
 TRACK = 0.4       # Metal3 tracks and Metal4 trunks
 PITCH = 1.0       # track and trunk pitch, keeps 0.6 um between wide lines
 GAP = 4.0         # between devices in a row
+CHAIN_PITCH = 1.4 # SalBlock 0.5 um apart (Sal.b 0.42), 0.7 um to the next poly (Sal.d 0.2)
 
 
 def snap(value):
@@ -156,6 +157,30 @@ class Row:
         self.pin("up", top_net, xt, yt, "m2")
         self.top = max(self.top, yt + 1.2)
         self.x = x0 + size + 0.6 + GAP
+
+    def resistor_chain(self, count, w, l, ends):
+        """Upright rppd segments side by side, joined in series by Metal1 at alternate heads."""
+        core, x0, y0 = self.core, self.x + 1.0, self.y + 0.8
+        bottom, top = (y0 - 0.43, y0 - 0.13), (y0 + l + 0.13, y0 + l + 0.43)
+        for k in range(count):
+            core.pcell("rppd", {"w": um(w), "l": um(l), "b": "0"}, x0 + k * CHAIN_PITCH, y0)
+            if k < count - 1:
+                y1, y2 = top if k % 2 == 0 else bottom
+                core.box("m1", x0 + k * CHAIN_PITCH + 0.02, y1, x0 + (k + 1) * CHAIN_PITCH + w - 0.02, y2)
+        self.pin("down", ends[0], x0 + w / 2, y0 - 0.28, "m1")
+        last = x0 + (count - 1) * CHAIN_PITCH + w / 2
+        if count % 2 == 0:
+            self.pin("down", ends[1], last, y0 - 0.28, "m1")
+        else:
+            self.pin("up", ends[1], last, y0 + l + 0.28, "m1")
+        self.top = max(self.top, top[1])
+        self.x = x0 + (count - 1) * CHAIN_PITCH + w + GAP
+
+    def tap(self, kind, x1, x2, y, net, x_pin):
+        """A short tap strip above one tall device, for the latch-up rule, with its pin at x_pin."""
+        self.core.pcell("ntap1" if kind == "p" else "ptap1", {"w": um(snap(x2 - x1)), "l": "1u"}, x1, y)
+        self.pin("up", net, x_pin, y + 0.5, "m1")
+        self.top = max(self.top, y + 1.0)
 
     def ties(self, kind):
         """A tap strip under the whole row, with the N-well of a PMOS row."""

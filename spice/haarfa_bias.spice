@@ -40,21 +40,4 @@ XNPC NPC VBN SNPC VSS sg13_lv_nmos w=20u l=4u ng=2              ; 10 uA
 XNPCS SNPC PDB VSS VSS sg13_lv_nmos w=10u l=0.13u               ; stacked off switch against leakage in power-down
 XPPCOFF VBPC PDB VDD VDD sg13_lv_pmos w=1u l=0.13u               ; minimum switch, only holds VBPC at VDD
 
-* wire loads, estimated
-CW1 IBIAS VSS 10f
-CW2 VBN VSS 20f
-CW3 VBP VSS 20f
-CW4 VBNC VSS 20f
-CW5 VBPC VSS 20f
-CW6 PDN VSS 10f
-CW7 PDB VSS 10f
-CW8 NP VSS 2f
-CW9 NPC VSS 2f
-CW10 NCD VSS 2f
-CW11 PCD VSS 2f
-CW12 SNP VSS 2f
-CW13 SNPC VSS 2f
-CW14 G4 VSS 10f
-CW15 SEL2 VSS 10f
-CW16 SEL4 VSS 10f
 .ends haarfa_bias

@@ -4,7 +4,56 @@
 * folding sinks, slow part of the CM control through a low-pass, most of the current
 XNFP D1P CMS VSS VSS sg13_lv_nmos w=240u l=4u ng=24            ; about 100 uA near weak inversion, so VDSAT stays low at fast_hot
 XNFN D1N CMS VSS VSS sg13_lv_nmos w=240u l=4u ng=24              ; as XNFP
-XRCS CMC CMS VSS rppd w=0.5u l=1925u                           ; 1 MOhm
+XRCS1 CMC RCS1 VSS rppd w=0.5u l=38.5u                         ; 1 MOhm in all, 1925 um in 50 segments that stand beside the load resistors
+XRCS2 RCS1 RCS2 VSS rppd w=0.5u l=38.5u                        ; segment as XRCS1
+XRCS3 RCS2 RCS3 VSS rppd w=0.5u l=38.5u                        ; segment as XRCS1
+XRCS4 RCS3 RCS4 VSS rppd w=0.5u l=38.5u                        ; segment as XRCS1
+XRCS5 RCS4 RCS5 VSS rppd w=0.5u l=38.5u                        ; segment as XRCS1
+XRCS6 RCS5 RCS6 VSS rppd w=0.5u l=38.5u                        ; segment as XRCS1
+XRCS7 RCS6 RCS7 VSS rppd w=0.5u l=38.5u                        ; segment as XRCS1
+XRCS8 RCS7 RCS8 VSS rppd w=0.5u l=38.5u                        ; segment as XRCS1
+XRCS9 RCS8 RCS9 VSS rppd w=0.5u l=38.5u                        ; segment as XRCS1
+XRCS10 RCS9 RCS10 VSS rppd w=0.5u l=38.5u                      ; segment as XRCS1
+XRCS11 RCS10 RCS11 VSS rppd w=0.5u l=38.5u                     ; segment as XRCS1
+XRCS12 RCS11 RCS12 VSS rppd w=0.5u l=38.5u                     ; segment as XRCS1
+XRCS13 RCS12 RCS13 VSS rppd w=0.5u l=38.5u                     ; segment as XRCS1
+XRCS14 RCS13 RCS14 VSS rppd w=0.5u l=38.5u                     ; segment as XRCS1
+XRCS15 RCS14 RCS15 VSS rppd w=0.5u l=38.5u                     ; segment as XRCS1
+XRCS16 RCS15 RCS16 VSS rppd w=0.5u l=38.5u                     ; segment as XRCS1
+XRCS17 RCS16 RCS17 VSS rppd w=0.5u l=38.5u                     ; segment as XRCS1
+XRCS18 RCS17 RCS18 VSS rppd w=0.5u l=38.5u                     ; segment as XRCS1
+XRCS19 RCS18 RCS19 VSS rppd w=0.5u l=38.5u                     ; segment as XRCS1
+XRCS20 RCS19 RCS20 VSS rppd w=0.5u l=38.5u                     ; segment as XRCS1
+XRCS21 RCS20 RCS21 VSS rppd w=0.5u l=38.5u                     ; segment as XRCS1
+XRCS22 RCS21 RCS22 VSS rppd w=0.5u l=38.5u                     ; segment as XRCS1
+XRCS23 RCS22 RCS23 VSS rppd w=0.5u l=38.5u                     ; segment as XRCS1
+XRCS24 RCS23 RCS24 VSS rppd w=0.5u l=38.5u                     ; segment as XRCS1
+XRCS25 RCS24 RCS25 VSS rppd w=0.5u l=38.5u                     ; segment as XRCS1
+XRCS26 RCS25 RCS26 VSS rppd w=0.5u l=38.5u                     ; segment as XRCS1
+XRCS27 RCS26 RCS27 VSS rppd w=0.5u l=38.5u                     ; segment as XRCS1
+XRCS28 RCS27 RCS28 VSS rppd w=0.5u l=38.5u                     ; segment as XRCS1
+XRCS29 RCS28 RCS29 VSS rppd w=0.5u l=38.5u                     ; segment as XRCS1
+XRCS30 RCS29 RCS30 VSS rppd w=0.5u l=38.5u                     ; segment as XRCS1
+XRCS31 RCS30 RCS31 VSS rppd w=0.5u l=38.5u                     ; segment as XRCS1
+XRCS32 RCS31 RCS32 VSS rppd w=0.5u l=38.5u                     ; segment as XRCS1
+XRCS33 RCS32 RCS33 VSS rppd w=0.5u l=38.5u                     ; segment as XRCS1
+XRCS34 RCS33 RCS34 VSS rppd w=0.5u l=38.5u                     ; segment as XRCS1
+XRCS35 RCS34 RCS35 VSS rppd w=0.5u l=38.5u                     ; segment as XRCS1
+XRCS36 RCS35 RCS36 VSS rppd w=0.5u l=38.5u                     ; segment as XRCS1
+XRCS37 RCS36 RCS37 VSS rppd w=0.5u l=38.5u                     ; segment as XRCS1
+XRCS38 RCS37 RCS38 VSS rppd w=0.5u l=38.5u                     ; segment as XRCS1
+XRCS39 RCS38 RCS39 VSS rppd w=0.5u l=38.5u                     ; segment as XRCS1
+XRCS40 RCS39 RCS40 VSS rppd w=0.5u l=38.5u                     ; segment as XRCS1
+XRCS41 RCS40 RCS41 VSS rppd w=0.5u l=38.5u                     ; segment as XRCS1
+XRCS42 RCS41 RCS42 VSS rppd w=0.5u l=38.5u                     ; segment as XRCS1
+XRCS43 RCS42 RCS43 VSS rppd w=0.5u l=38.5u                     ; segment as XRCS1
+XRCS44 RCS43 RCS44 VSS rppd w=0.5u l=38.5u                     ; segment as XRCS1
+XRCS45 RCS44 RCS45 VSS rppd w=0.5u l=38.5u                     ; segment as XRCS1
+XRCS46 RCS45 RCS46 VSS rppd w=0.5u l=38.5u                     ; segment as XRCS1
+XRCS47 RCS46 RCS47 VSS rppd w=0.5u l=38.5u                     ; segment as XRCS1
+XRCS48 RCS47 RCS48 VSS rppd w=0.5u l=38.5u                     ; segment as XRCS1
+XRCS49 RCS48 RCS49 VSS rppd w=0.5u l=38.5u                     ; segment as XRCS1
+XRCS50 RCS49 CMS VSS rppd w=0.5u l=38.5u                       ; segment as XRCS1
 XCCS CMS VSS cap_cmim w=52u l=52u                              ; 4 pF beside the 13 to 17 pF of both gates, a lag near 8 kHz
 
 * start-up precharge of the slow path from a replica, for about 7 us after power-down ends
@@ -43,22 +92,4 @@ XRLN VDD SN VSS rppd w=6u l=38.3u                                ; as XRLP
 XPKP O1P VBPC LP VDD sg13_lv_pmos w=48u l=0.5u ng=6            ; 60 uA at the VBPC diode's density
 XPKN O1N VBPC LN VDD sg13_lv_pmos w=48u l=0.5u ng=6              ; as XPKP
 
-* wire loads, estimated
-CW1 O1P VSS 12f
-CW2 O1N VSS 12f
-CW3 D1P VSS 2f
-CW4 D1N VSS 2f
-CW5 LP VSS 2f
-CW6 LN VSS 2f
-CW7 CMC VSS 2f
-CW11 CMS VSS 2f
-CW12 FAST VSS 2f
-CW15 CMR VSS 2f
-CW16 FB VSS 2f
-CW17 GO VSS 2f
-CW13 SFD VSS 2f
-CW14 SLB VSS 2f
-CW8 LB VSS 5f
-CW9 SP VSS 2f
-CW10 SN VSS 2f
 .ends haarfa_fold

@@ -19,11 +19,4 @@ XRFN3 RFN2 RFN3 VSS rppd w=7u l=53.7u                ; unit as XRFN1
 XRFN4 RFN3 RFN4 VSS rppd w=7u l=53.7u                ; unit as XRFN1
 XRFN5 RFN4 OUTP VSS rppd w=7u l=53.7u                ; unit as XRFN1
 
-* wire loads, estimated
-CW1 INP VSS 2f
-CW2 INN VSS 2f
-CW3 OUTP VSS 12f
-CW4 OUTN VSS 12f
-CW5 AP VSS 2f
-CW6 AN VSS 2f
 .ends haarfa_gain

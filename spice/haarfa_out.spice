@@ -13,9 +13,4 @@ XNOFF IN PDN VSS VSS sg13_lv_nmos w=1u l=0.13u                   ; holds O1 at V
 XRZ IN MID VSS rppd w=2u l=15u                                   ; 2 kOhm, about 3/gm2, puts the zero ahead of the output pole and damps the settling tail
 XCC MID OUT cap_cmim w=56u l=56u                                 ; 4.7 pF, gm1/(2 pi 30 MHz) for 0.9 mS
 
-* wire loads, estimated
-CW1 OUT VSS 12f
-CW2 IN VSS 2f
-CW3 MID VSS 2f
-CW4 SMP VSS 2f
 .ends haarfa_out
