@@ -4,16 +4,17 @@ PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 BLOCKS := haarfa_bias haarfa_gain haarfa_input haarfa_fold haarfa_out haarfa_cmfb
 LAYOUTS := $(BLOCKS:%=build/layout/%.gds) build/layout/haarfa.gds
+NETLISTS := $(BLOCKS:%=build/netlists/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := step dc loops startup noise supply cm_step swing mode
 
-.PHONY: all typical test unit layout pictures plots signoff crossings review model-fault clean
+.PHONY: all typical test unit layout netlists pictures plots signoff crossings review model-fault clean
 
 all: typical
 
 # every bench once at tt, without the mismatch samples
 # the exit status is the simulation's, so a missed row still fails after the table is printed
-typical: layout
+typical: netlists
 	@$(SIGNOFF) sim signoff/haarfa.toml $(BENCHES) --corner tt --samples 0; status=$$?; \
 	cat build/signoff/haarfa.sim.$(subst $(eval) ,+,$(BENCHES))/spec/table.md; exit $$status
 
@@ -21,7 +22,7 @@ typical: layout
 CROSSINGS := ss_cold_high,ff_hot_low,ss_cold_low_rlow,ff_hot_high_rhigh,sf_cold_low,fs_hot_low
 CROSSING_BENCHES := step dc loops startup cm_step swing mode
 
-crossings: layout
+crossings: netlists
 	@$(SIGNOFF) sim signoff/crossings/haarfa_crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0; status=$$?; \
 	cat build/signoff/haarfa_crossings.sim.$(subst $(eval) ,+,$(CROSSING_BENCHES))/spec/table.md; exit $$status
 
@@ -30,7 +31,7 @@ crossings: layout
 # sinks and their resistors only, the slew boost's and the tail steering's idle currents with the gate CM
 # error against CTL (schematic, source CM down to -0.1 VDD, both gains, the corners and the hot crossings),
 # and source-CM steps of a tenth, a quarter and half of VDD
-review: layout
+review: netlists
 	$(SIGNOFF) sim signoff/crossings/haarfa_crossings.toml gate_pole --corner tt,slow_cold,fast_hot --schematic --samples 0
 	$(SIGNOFF) sim signoff/crossings/haarfa_crossings.toml gain_network --corner tt,slow_cold,fast_hot --schematic --samples 0
 	$(PYTHON) review/sink_mismatch.py
@@ -43,7 +44,7 @@ FAULT_COPY := build/fault/halved_cc
 model-fault:
 	rm -rf $(FAULT_COPY) && mkdir -p $(FAULT_COPY)
 	git ls-files -z | xargs -0 cp --parents -t $(FAULT_COPY)
-	cd $(FAULT_COPY) && patch -p1 -i tests/faults/halved_cc.patch && $(MAKE) layout
+	cd $(FAULT_COPY) && patch -p1 -i tests/faults/halved_cc.patch && $(MAKE) netlists
 	cd $(FAULT_COPY) && if $(SIGNOFF) sim signoff/haarfa.toml model loops --corner tt --samples 0; then \
 		echo "pm_dm still met with the fault in place" >&2; exit 1; fi
 
@@ -59,6 +60,14 @@ build/layout/%.gds: layout/%.py layout/draw.py
 build/layout/haarfa.gds: layout/haarfa.py layout/draw.py $(BLOCKS:%=build/layout/%.gds)
 	$(KLAYOUT_PYTHON) $< $@
 
+# each block's extraction with its fingers merged back into whole devices, which the amplifier's rows simulate
+netlists: layout $(NETLISTS)
+
+build/netlists/%.spice: build/layout/%.gds layout/merge.py
+	$(SIGNOFF) extract signoff/blocks/extract.toml $*
+	mkdir -p $(@D)
+	$(PYTHON) layout/merge.py build/extracted/$*.spice $@
+
 # the top cell's schematic for its LVS, without the estimated wire loads that its drawn wires replace
 build/spice/haarfa.spice: spice/haarfa.spice
 	mkdir -p $(@D)
@@ -73,7 +82,7 @@ plots:
 	test -x build/venv/bin/python || ($(PYTHON) -m venv build/venv && build/venv/bin/pip install -q matplotlib numpy)
 	build/venv/bin/python doc/plots.py
 
-signoff: layout
+signoff: netlists
 	@for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
 
 test: unit signoff

@@ -25,8 +25,9 @@ CON outn 0 2p
 * starting point of the sweep and a 100 GOhm shunt at every node, without which the operating point
 * did not converge at the cold corners, cm 0; at slow_cold the first point also needs more iterations
 * than the defaults, or source stepping gives up and the sweep starts from a point with 0.3 to 0.7 mV
-* of false offset
-.option rshunt=1e10 itl1=500 itl2=200
+* of false offset. At 10 GOhm the shunts on the 49 inner nodes of the 1 MOhm lag resistor pulled CMS
+* about 0.5 mV below CMC and the output CM 4 mV low
+.option rshunt=1e11 itl1=500 itl2=200
 .nodeset v(outp)={vdd/2} v(outn)={vdd/2} v(xdut.o1p)=0.5 v(xdut.o1n)=0.5 v(xdut.d1p)=0.22 v(xdut.d1n)=0.22 v(xdut.cmc)=0.3 v(xdut.xfold.cms)=0.3 v(xdut.gp)=0.38 v(xdut.gn)=0.38 v(xdut.ctl)=0.25
 
 * sink replicas: each sink's degeneration chain and one sink unit, copied at the DUT's node voltages,

@@ -38,7 +38,7 @@ CON outn 0 2p
 
 * starting point and a 100 GOhm shunt at every node, without which the operating point did not
 * converge at the cold corners, cm 0
-.option rshunt=1e10
+.option rshunt=1e11
 .nodeset v(outp)={vdd/2} v(outn)={vdd/2} v(o1p)=0.5 v(o1n)=0.5 v(d1p)=0.22 v(d1n)=0.22 v(cmc)=0.3 v(xfold.cms)=0.3 v(gp)=0.38 v(gn)=0.38 v(ctl)=0.25 v(err)=0.25
 
 .control

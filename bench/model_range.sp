@@ -23,7 +23,7 @@ COP outp 0 2p
 CON outn 0 2p
 
 * same starting point, shunt and iteration limits as the dc bench
-.option rshunt=1e10 itl1=500 itl2=200
+.option rshunt=1e11 itl1=500 itl2=200
 .nodeset v(outp)={vdd/2} v(outn)={vdd/2} v(xdut.o1p)=0.5 v(xdut.o1n)=0.5 v(xdut.d1p)=0.22 v(xdut.d1n)=0.22 v(xdut.cmc)=0.3 v(xdut.xfold.cms)=0.3 v(xdut.gp)=0.38 v(xdut.gn)=0.38 v(xdut.ctl)=0.25
 
 .control

@@ -22,7 +22,7 @@ VO1P o1p 0 {o1_cm}
 VO1N o1n 0 {o1_cm}
 VCMC cmc 0 {cmc}
 
-.option rshunt=1e10
+.option rshunt=1e11
 .nodeset v(d1p)=0.22 v(d1n)=0.22 v(gp)=0.38 v(gn)=0.38 v(ctl)=0.25
 
 .control
