@@ -54,11 +54,15 @@ unit:
 # the drawn blocks and the top cell, from their klayout.db scripts
 layout: $(LAYOUTS) build/spice/haarfa.spice
 
+# the kit's PCell library writes its own code files as it runs, so two scripts at once, in this tree or in
+# a fault copy beside it, broke each other; one lock for the machine serialises them
+PCELL_LOCK := flock $(or $(TMPDIR),/tmp)/haarfa-sg13g2-pcells.lock
+
 build/layout/%.gds: layout/%.py layout/draw.py
-	$(KLAYOUT_PYTHON) $< $@
+	$(PCELL_LOCK) $(KLAYOUT_PYTHON) $< $@
 
 build/layout/haarfa.gds: layout/haarfa.py layout/draw.py $(BLOCKS:%=build/layout/%.gds)
-	$(KLAYOUT_PYTHON) $< $@
+	$(PCELL_LOCK) $(KLAYOUT_PYTHON) $< $@
 
 # each block's extraction with its fingers merged back into whole devices, which the amplifier's rows simulate
 netlists: layout $(NETLISTS)

@@ -16,7 +16,7 @@ LOAD = [
     [("MPA", "p", 500, 1, 50, "OUT", "VBP", "SMP")],
     [("MPB", "p", 500, 1, 50, "OUT", "VBP", "SMP"), ("MPS", "p", 200, 0.5, 20, "SMP", "PDN", "VDD")],
 ]
-NULLING = dict(w=2, l=15)
+NULLING = dict(w=2, l=13.1)
 CC = 56
 
 
