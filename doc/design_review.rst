@@ -28,10 +28,10 @@ The plan
      - A 1 pF Cc with a 30 uA pair puts the crossover at 17 to 20 MHz, on top of the 12 to 20 MHz pole of
        the pair gates behind Rsh, so pm_dm falls to 38 to 45 degrees and settling takes about 300 ns.
      - serious
-     - Cc is 4.7 pF per side with a 2 kOhm nulling resistor, Rsh + Z is 3.67 kOhm, and the pair is four
-       80/1 um units a side at 45 uA.
-     - loops and step at every corner and cm: pm_dm 58.7 degrees (fast_hot cm 0) and settle_ns 186 ns (fast_hot cm 1)
-       at worst. ``make review`` runs bench/gate_pole.sp on the schematic. Its transfer V(GP,GN)/V(SUMP,SUMN)
+     - Cc is 4.7 pF per side with a 1.75 kOhm nulling resistor (2 kOhm until every block was drawn), Rsh + Z
+       is 3.67 kOhm, and the pair is four 80/1 um units a side at 45 uA.
+     - loops and step at every corner and cm, every block extracted: pm_dm 57.5 degrees (fast_hot cm 0) and
+       settle_ns 193.9 ns (fast_hot cm 1) at worst (signoff run on commit c6bcb84). ``make review`` runs bench/gate_pole.sp on the schematic. Its transfer V(GP,GN)/V(SUMP,SUMN)
        read 21.7 MHz at slow_cold with Rsh 2 kOhm; with the string SUMP is tap B and Rsh 0.33 kOhm, so
        it now reads only the shift resistor's own pole, 119 MHz at slow_cold (132 at tt, 149 at
        fast_hot), while the pole of Rsh + Z is in the model bench's loop fit. At slow_cold the pair has

@@ -99,14 +99,27 @@ def pin_current():
     save(fig, "pin_current.png")
 
 
+INSTANCES = {"xbias": "haarfa_bias", "xgain": "haarfa_gain", "xin": "haarfa_input", "xfold": "haarfa_fold",
+             "xoutp": "haarfa_out", "xoutn": "haarfa_out", "xcmfb": "haarfa_cmfb"}
+
+
+def microns(text):
+    scale = {"u": 1.0, "n": 1e-3, "m": 1e3}
+    if text[-1] in scale:
+        return f"{float(text[:-1]) * scale[text[-1]]:g}u"
+    return f"{float(text) * 1e6:g}u"
+
+
 def extracted_devices():
-    """Kind and size of each device of the extracted core, since extraction renumbers them."""
+    """Kind and size of each device of the extracted blocks, since extraction renumbers them."""
     found = {}
-    for line in (ROOT / "build/signoff/haarfa/netlists/haarfa_input.spice").read_text().splitlines():
-        match = re.match(r"(?i)^(x\d+) .* (rppd|sg13_lv_nmos|sg13_lv_pmos|cap_cmim) (.*)", line)
-        if match:
-            size = dict(re.findall(r"(\w+)=(\S+)", match[3]))
-            found["xin_" + match[1].lower()] = f"{match[2]} {size.get('w', '?')}/{size.get('l', '?')}"
+    for instance, cell in INSTANCES.items():
+        for line in (ROOT / f"build/signoff/haarfa/netlists/{cell}.spice").read_text().splitlines():
+            match = re.match(r"(?i)^(x\w+) .* (rppd|sg13_lv_nmos|sg13_lv_pmos|cap_cmim) (.*)", line)
+            if match:
+                size = dict(re.findall(r"(\w+)=(\S+)", match[3]))
+                w, l = (microns(size[key]) if key in size else "?" for key in ("w", "l"))
+                found[f"{instance}_{match[1].lower()}"] = f"{match[2]} {w}/{l}"
     return found
 
 

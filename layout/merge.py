@@ -24,7 +24,10 @@ def merge(lines):
             out.append(line)
             continue
         drain, gate, source, bulk, model = fields[1:6]
-        params = dict(field.split("=", 1) for field in fields[6:])
+        params = dict(field.split("=", 1) for field in fields[6:] if "=" in field)
+        missing = [key for key in ("w", "l", "ad", "as", "pd", "ps") if key not in params]
+        if missing:
+            raise ValueError(f"{fields[0]}: no {', '.join(missing)}")
         key = (model, gate, bulk, params["l"]) + tuple(sorted((drain, source)))
         if key not in groups:
             groups[key] = {"drain": drain, "source": source, "w": 0.0, "ng": 0,
@@ -46,7 +49,10 @@ def merge(lines):
         devices.append(f"XM{index} {group['drain']} {gate} {group['source']} {bulk} {model} w={group['w']:.6g}"
                        f" l={length} ng={group['ng']} ad={group['ad']:.6g} as={group['as']:.6g}"
                        f" pd={group['pd']:.6g} ps={group['ps']:.6g} pre_layout=0\n")
-    body = out.index(next(line for line in out if line.lower().startswith(".subckt"))) + 1
+    heads = [k for k, line in enumerate(out) if line.lower().startswith(".subckt")]
+    if len(heads) != 1:
+        raise ValueError("the netlist holds no single .subckt")
+    body = heads[0] + 1
     return out[:body] + devices + out[body:]
 
 

@@ -38,10 +38,11 @@ offset.
 
 ## Electrical characteristics
 
-Every figure below is from the fresh-clone `.ci/run` of 2026-12-25 on commit 4f9a5a7 (signoff 1.6c;
-signoff/haarfa_input.toml SIGNOFF PASS, signoff/haarfa.toml SIGNOFF OPEN with settle_g4 pending), unless
-the text says otherwise. Every row simulates the input stage haarfa_input from its extracted layout
-(capacitance only) and the other blocks from their schematics with estimated wire loads. "Model" means the
+Every figure below is from `signoff run` of every configuration in a fresh clone of commit c6bcb84 on
+2026-12-25 (signoff 1.6c; signoff/haarfa.toml SIGNOFF PASS), unless the text says otherwise. Every row
+simulates the whole amplifier extracted: each of the six blocks from its own layout (capacitance only, the
+fingers of each device merged into one as the kit's ng form has them), and the wires between the blocks
+as capacitors estimated from the top layout's lengths. "Model" means the
 real-number model, whose parameters the model bench takes from block runs of that same circuit at the same
 corner; it is built for gain 2 only. Typical is tt with the source CM at VDD/2 where the row sweeps the CM,
 worst is over tt, slow_cold (ss, 1.08 V, -40 C) and fast_hot (ff, 1.32 V, 105 C) and the source CMs 0,
@@ -51,37 +52,39 @@ VDD/2 and VDD that the row names. Mismatch rows are 30 fixed-seed samples at tt.
 |---|---|---|---|---|---|---|---|
 | Closed-loop gain at tt | 1.99 to 2.01 V/V, 3.98 to 4.02 V/V | 1.9978 | 1.9977 | 3.9934 | 3.9934 | tt cm 1 / tt cm 0.5 | step |
 | Closed-loop gain, every corner | 1.9 to 2.1 V/V, 3.8 to 4.2 V/V | 1.9978 | 1.9585 | 3.9934 | 3.8656 | fast_hot cm 1 / fast_hot cm 0 | step |
-| 0.1% settling, 0.8 Vppd output step | at most 250 ns | 188.1 ns | 195.2 ns | 198.3 ns | 250.1 ns, missed | fast_hot cm 1 / slow_cold cm 0 | step |
-| Offset sigma, source CM 0 V | at most 2 mV | 0.77 mV | 0.77 mV | 0.68 mV | 0.68 mV | tt, 30 samples | dc |
-| Offset sigma, source CM VDD/2 | at most 2 mV | 0.80 mV | 0.80 mV | 0.75 mV | 0.75 mV | tt, 30 samples | dc |
-| Offset sigma, source CM VDD | at most 3.5 mV | 1.05 mV | 1.05 mV | 0.99 mV | 0.99 mV | tt, 30 samples | dc |
-| Offset sigma at VDD/2 (stretch) | at most 1 mV | 0.80 mV | 0.80 mV | | | tt, 30 samples | dc |
-| DC CMRR, source CM 0 V to VDD, each sample | at least 48 dB | 66.6 dB (median) | 53.6 dB | 67.1 dB (median) | 54.4 dB | tt sample 24 / sample 2 | dc |
-| Gain change over source CM 0 V to VDD | at most 0.3% | 0.009% | 0.017% | 0.003% | 0.020% | slow_cold / slow_cold | dc |
-| Phase margin, differential loop | at least 50 deg | 62.5 deg | 58.5 deg | 67.5 deg | 64.8 deg | fast_hot cm 0 / fast_hot cm 0 | loops |
-| Phase margin, adapter loop | at least 50 deg | 68.1 deg | 64.0 deg | 64.1 deg | 60.2 deg | slow_cold cm 0.5 / slow_cold cm 0.5 | loops |
-| Phase margin, output CM loop | at least 50 deg, own bound 55 | 64.0 deg | 64.0 deg | 63.9 deg | 63.7 deg | tt cm 0 / tt cm 0 | loops |
+| 0.1% settling, 0.8 Vppd output step | at most 250 ns | 187.5 ns | 193.9 ns | 193.0 ns | 247.2 ns | fast_hot cm 1 / slow_cold cm 0 | step |
+| Offset sigma, source CM 0 V | at most 2 mV | 0.75 mV | 0.75 mV | 0.73 mV | 0.73 mV | tt, 30 samples | dc |
+| Offset sigma, source CM VDD/2 | at most 2 mV | 0.72 mV | 0.72 mV | 0.67 mV | 0.67 mV | tt, 30 samples | dc |
+| Offset sigma, source CM VDD | at most 3.5 mV | 0.77 mV | 0.77 mV | 0.75 mV | 0.75 mV | tt, 30 samples | dc |
+| Offset sigma at VDD/2 (stretch) | at most 1 mV | 0.72 mV | 0.72 mV | | | tt, 30 samples | dc |
+| DC CMRR, source CM 0 V to VDD, each sample | at least 48 dB | 68.3 dB (median) | 56.5 dB | 71.9 dB (median) | 53.9 dB | tt sample 11 / sample 11 | dc |
+| Gain change over source CM 0 V to VDD | at most 0.3% | 0.009% | 0.017% | 0.003% | 0.019% | slow_cold / slow_cold | dc |
+| Phase margin, differential loop | at least 50 deg | 61.2 deg | 57.5 deg | 67.0 deg | 64.2 deg | fast_hot cm 0 / slow_cold cm 0 | loops |
+| Phase margin, adapter loop | at least 50 deg | 67.2 deg | 63.4 deg | 63.1 deg | 59.4 deg | slow_cold cm 0.5 / slow_cold cm 0.5 | loops |
+| Phase margin, output CM loop | at least 50 deg, own bound 55 | 62.0 deg | 58.9 deg | 62.0 deg | 59.0 deg | slow_cold cm 0 / slow_cold cm 0 | loops |
 | Start-up after power-down | working | working | working | working | working | every corner and CM | startup |
 | Input noise at 100 kHz, source CM VDD | at most 60 nV/rtHz | 46.6 nV/rtHz | | 44.9 nV/rtHz | | tt only | noise |
 | Supply current, 1.2 V, 27 C | at most 2 mA | 0.98 mA | | 1.00 mA | | tt only | supply |
-| Model against transistors, 0.1% settling | at most 15% | 3.4% | 5.7% | | | slow_cold | model |
-| THD, 1.6 Vppd at 10 kHz, CM swept (stretch) | at most -70 dBc | -85.8 dBc | -81.5 dBc | | | slow_cold | model |
-| Supply current with PD high | at most 1 uA | 0.006 uA | 0.88 uA | 0.006 uA | 0.88 uA | fast_hot cm 0 | startup |
-| Current into either input pin, PD high | at most 1 uA | 0.008 uA | 0.82 uA | 0.008 uA | 0.82 uA | fast_hot cm 1 | startup |
-| Output CM against VDD/2, over the CM sweep | at most 10 mV | 0.9 mV | 3.5 mV | 0.9 mV | 3.5 mV | fast_hot | dc |
+| Model against transistors, 0.1% settling | at most 15% | 2.8% | 4.7% | | | slow_cold | model |
+| THD, 1.6 Vppd at 10 kHz, CM swept (stretch) | at most -70 dBc | -85.7 dBc | -81.4 dBc | | | slow_cold | model |
+| Supply current with PD high | at most 1 uA | 0.006 uA | 0.87 uA | 0.006 uA | 0.87 uA | fast_hot cm 0 | startup |
+| Current into either input pin, PD high | at most 1 uA | 0.009 uA | 0.82 uA | 0.009 uA | 0.82 uA | fast_hot cm 1 | startup |
+| Output CM against VDD/2, over the CM sweep | at most 10 mV | 1.8 mV | 3.4 mV | 1.8 mV | 3.4 mV | slow_cold | dc |
 | Sink VDS - VDSAT, source CM 0 V | at least 30 mV | 242 mV | 207 mV | 243 mV | 207 mV | fast_hot | dc |
-| Sink VDS - VDSAT, source CM VDD | at least 30 mV | 81 mV | 38.8 mV | 80 mV | 40.4 mV | fast_hot | dc |
-| Least sink current, source CM 0 V | at least 20 uA | 38.6 uA | 27.1 uA | 38.4 uA | 28.5 uA | slow_cold | dc |
-| Recovery after a source-CM step of VDD, worse edge | at most 1000 ns | 363 ns | 424 ns | 401 ns | 475 ns | fast_hot | cm_step |
-| THD, 1.6 Vppd at 10 kHz, source CM held fixed | at most -70 dBc | -85.3 dBc | -79.6 dBc | -81.0 dBc | -73.5 dBc | slow_cold cm 1 | swing |
-| Settling after a G4 edge into this gain, Vid 0.1 V | at most 1000 ns | 171.6 ns | 179.8 ns | 174.3 ns | 243.5 ns | fast_hot cm 1 / tt cm 0 | mode |
+| Sink VDS - VDSAT, source CM VDD | at least 30 mV | 81 mV | 38.8 mV | 80 mV | 40.3 mV | fast_hot | dc |
+| Least sink current, source CM 0 V | at least 20 uA | 38.5 uA | 27.0 uA | 38.4 uA | 28.5 uA | slow_cold | dc |
+| Recovery after a source-CM step of VDD, worse edge | at most 1000 ns | 353 ns | 413 ns | 387 ns | 461 ns | fast_hot | cm_step |
+| THD, 1.6 Vppd at 10 kHz, source CM held fixed | at most -70 dBc | -85.1 dBc | -79.4 dBc | -80.8 dBc | -73.3 dBc | slow_cold cm 1 | swing |
+| Settling after a G4 edge into this gain, Vid 0.1 V | at most 1000 ns | 169.4 ns | 208.2 ns | 225.0 ns | 241.7 ns | fast_hot cm 0 / tt cm 0 | mode |
 | Input stage alone, offset sigma at the source | at most 1.41 mV | 0.77 mV | 0.77 mV | | | tt, cm 0.5, 30 samples | core |
 
 The rows from the power-down supply current onwards, but the last, are the project's own rows, as are the
 55-degree bound of the output CM loop and every gain-4 row. The last row is the drawn core's own
 configuration (signoff/haarfa_input.toml), with the same run's DRC (no error) and LVS (match). The gain-4
-settling misses by 0.1 ns at slow_cold, cm 0, and passes 250 ns at two of the corner crossings; it is open
-in signoff/pending, and doc/notes/gain-4-settling-on-the-extracted-core.md has its cause and six attempts.
+settling is met with 2.8 ns to spare at slow_cold, cm 0. On Magic's finger-by-finger netlist, which
+carries more drain junction capacitance on the large devices than the kit's multi-finger form, the same
+step read 254.0 ns with the earlier 2 kOhm nulling resistor (doc/notes/extracted-fingers-slow-the-benches.md),
+so this row is thin.
 
 At the six corner crossings (doc/crossings.md, `make crossings`) the full-swing THD misses -70 dBc at 105 C
 and 1.08 V: -64.0 dBc at ff and -64.2 at fs in gain 2, -59.1 at both in gain 4, at source CM VDD. There
@@ -92,34 +95,35 @@ The model bench printed these settling times (0.1% of the 0.8 Vppd step, the wor
 
 | Corner | cm 0 transistors / model | cm 0.5 transistors / model | cm 1 transistors / model | Worst error |
 |---|---|---|---|---|
-| tt | 184.9 / 178.6 ns | 188.1 / 183.1 ns | 190.7 / 185.8 ns | 3.4% |
-| slow_cold | 187.8 / 177.0 ns | 186.8 / 176.2 ns | 155.9 / 149.3 ns | 5.7% |
-| fast_hot | 184.8 / 183.2 ns | 190.1 / 189.0 ns | 195.2 / 195.0 ns | 0.9% |
+| tt | 183.5 / 178.4 ns | 187.5 / 183.4 ns | 190.7 / 186.9 ns | 2.8% |
+| slow_cold | 186.6 / 177.7 ns | 188.9 / 180.2 ns | 153.0 / 148.1 ns | 4.7% |
+| fast_hot | 183.0 / 182.0 ns | 188.7 / 188.0 ns | 193.9 / 194.1 ns | 0.5% |
 
 These are gain 2. The step bench of the same run settled in gain 4 as below, transistors only:
 
 | Corner | cm 0 | cm 0.5 | cm 1 |
 |---|---|---|---|
-| tt | 242.2 ns | 198.3 ns | 206.0 ns |
-| slow_cold | 250.1 ns | 203.6 ns | 219.6 ns |
-| fast_hot | 242.8 ns | 197.9 ns | 206.3 ns |
+| tt | 240.5 ns | 193.0 ns | 200.8 ns |
+| slow_cold | 247.2 ns | 197.9 ns | 215.0 ns |
+| fast_hot | 240.8 ns | 193.3 ns | 201.6 ns |
 
 ![Step response](step_response.png)
 
 A source-CM step from 0 to VDD and back, 10 ns edges at Vid = 0.1 V, recovered to 0.2 mV of Vod within the
 times below (cm_step bench of the same run). `make review` ran the same bench with steps of a tenth, a
-quarter and half of VDD (2026-12-25, extracted core, the landed gain-4 circuit): 128 to 145 ns, 158 to
+quarter and half of VDD (2026-12-25, before the blocks other than the core were drawn, with the 2 kOhm
+nulling resistor): 128 to 145 ns, 158 to
 234 ns and 257 to 276 ns over the three corners in gain 2, and 162 to 200 ns, 263 to 297 ns and 296 to
 327 ns in gain 4.
 
 | Corner | Gain | Rising edge | Falling edge | Peak Vod error | Output CM excursion |
 |---|---|---|---|---|---|
-| tt | 2 | 312 ns | 363 ns | 3.8 mV | 32 mV |
-| slow_cold | 2 | 283 ns | 318 ns | 2.7 mV | 42 mV |
-| fast_hot | 2 | 363 ns | 424 ns | 3.9 mV | 38 mV |
-| tt | 4 | 357 ns | 401 ns | 4.5 mV | 40 mV |
-| slow_cold | 4 | 318 ns | 346 ns | 3.5 mV | 48 mV |
-| fast_hot | 4 | 425 ns | 475 ns | 5.0 mV | 42 mV |
+| tt | 2 | 307 ns | 353 ns | 4.0 mV | 33 mV |
+| slow_cold | 2 | 274 ns | 311 ns | 2.8 mV | 45 mV |
+| fast_hot | 2 | 362 ns | 413 ns | 4.1 mV | 44 mV |
+| tt | 4 | 350 ns | 387 ns | 4.5 mV | 42 mV |
+| slow_cold | 4 | 309 ns | 404 ns | 3.5 mV | 52 mV |
+| fast_hot | 4 | 418 ns | 461 ns | 5.5 mV | 48 mV |
 
 ![Source-CM step](cm_step.png)
 
@@ -127,22 +131,22 @@ quarter and half of VDD (2026-12-25, extracted core, the landed gain-4 circuit):
 
 The model bench fits the differential loop gain from 1 kHz to three times its crossover with
 T0 (1 + s/z) / ((1 + s/p1)(1 + s/p2)), and reads the first stage's current against the pair's differential
-input. These are its parameters in gain 2 at source CM VDD/2 in the CI run (a negative zero lies in the
+input. These are its parameters in gain 2 at source CM VDD/2 in the run above (a negative zero lies in the
 right half-plane). The slew rate is the first stage's limiting current over the equivalent Miller capacitance
 that the fit implies.
 
 | Parameter | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| DC loop gain T0 | 989 (59.9 dB) | 1388 (62.8 dB) | 516 (54.2 dB) |
+| DC loop gain T0 | 991 (59.9 dB) | 1393 (62.9 dB) | 514 (54.2 dB) |
 | First pole p1 | 8.1 kHz | 6.0 kHz | 14.4 kHz |
-| Second pole p2 | 12.6 MHz | 13.3 MHz | 12.2 MHz |
-| Zero z | 203 MHz | 86 MHz | -237 MHz |
-| Pair transconductance | 0.855 mS | 0.978 mS | 0.724 mS |
+| Second pole p2 | 12.8 MHz | 13.3 MHz | 12.5 MHz |
+| Zero z | 1740 MHz | 134 MHz | -120 MHz |
+| Pair transconductance | 0.856 mS | 0.978 mS | 0.723 mS |
 | First-stage limiting current | 80.8 uA | 77.2 uA | 82.1 uA |
 | Equivalent Miller capacitance | 5.7 pF | 6.2 pF | 5.2 pF |
-| Differential slew rate | 14.2 V/us | 12.5 V/us | 15.8 V/us |
-| Adapter loop crossover | 3.1 MHz | 3.6 MHz | 2.4 MHz |
-| Output CM loop crossover | 1.2 MHz | 1.1 MHz | 1.2 MHz |
+| Differential slew rate | 14.2 V/us | 12.4 V/us | 15.8 V/us |
+| Adapter loop crossover | 3.3 MHz | 3.9 MHz | 2.6 MHz |
+| Output CM loop crossover | 1.0 MHz | 0.86 MHz | 1.0 MHz |
 | Source CM over which the adapter holds | -0.125 to 1.25 VDD | -0.15 to 1.25 VDD | 0.05 to 1.25 VDD |
 
 The adapter holds where it still takes up more than half of a CM change at the summing nodes. The block
@@ -168,20 +172,21 @@ squares. All of it is gain 2.
 | Contribution, sigma at tt | cm 0 | cm 0.5 | cm 1 | Run |
 |---|---|---|---|---|
 | Adapter sinks and their resistors only | 0.33 mV | 0.51 mV | 0.62 mV | make review (schematic) |
-| Input stage alone, sinks included | 0.64 mV | 0.77 mV | not run | core row, CI run |
-| Rest of the amplifier | 0.43 mV | 0.20 mV | not known | difference of the two rows |
-| Whole amplifier | 0.77 mV | 0.80 mV | 1.05 mV | dc, CI run |
+| Input stage alone, sinks included | 0.64 mV | 0.77 mV | not run | core row, the run above |
+| Rest of the amplifier | 0.39 mV | not known | not known | difference of the two rows |
+| Whole amplifier | 0.75 mV | 0.72 mV | 0.77 mV | dc, the run above |
 
 Each of these sigmas comes from 30 samples, so it carries about 13% of statistical uncertainty, and a change
-of the netlist deals the fixed seeds to the devices afresh: the whole amplifier read 0.93, 1.00 and 1.20 mV
-before the second gain setting, whose netlist differs. So the rest of the amplifier is known only to
-within that scatter. Gain 4 reads 0.68, 0.75 and 0.99 mV, lower
-because the amplifier's own offset reaches the source through 5/4 rather than 3/2.
+of the netlist deals the fixed seeds to the devices afresh: the whole amplifier read 0.77, 0.80 and 1.05 mV
+before the blocks other than the core were drawn, and 0.93, 1.00 and 1.20 mV before the second gain
+setting. At VDD/2 the whole amplifier now reads below the input stage alone, so the rest of the amplifier
+is known only to within that scatter. Gain 4 reads 0.73, 0.67 and 0.75 mV, lower because the amplifier's
+own offset reaches the source through 5/4 rather than 3/2.
 
 A further term is systematic and lies outside the amplifier: the input-pin current flows through each side's
 source resistance, so an imbalance dRs between the two sides adds dRs x Iin to the input offset. At tt
 this is 0.07 mV per ohm at source CM 0 V and 0.15 mV per ohm at VDD in gain 2, 0.09 and 0.16 in gain 4,
-and at fast_hot up to 0.18 and 0.20 mV per ohm (pin currents from the dc bench of the CI run). A bridge
+and at fast_hot up to 0.18 and 0.20 mV per ohm (pin currents from the dc bench of the run above). A bridge
 whose two output resistances differ by 5 ohm thus adds up to about 1 mV at a source CM of VDD. The benches
 drive both sides through exactly 1 kOhm, so no row includes it.
 
@@ -189,10 +194,9 @@ drive both sides through exactly 1 kOhm, so no row includes it.
 
 ### CMRR
 
-With no mismatch the offset does not move over the source CM: the dc bench at tt without samples (CI run,
-extracted core) printed 176.6 dB, which is the limit of the simulation's precision. The CMRR row is
-therefore set by mismatch. Its worst sample, 53.6 dB in gain 2, moves the offset by 2.5 mV over the 1.2 V
-sweep. The sinks-only run gives 0.39 mV sigma of that change, so much of the CM dependence comes from the
+With no mismatch the offset does not move over the source CM: the dc bench at tt without samples (the run
+above) printed 186.1 dB, which is the limit of the simulation's precision. The CMRR row is therefore set
+by mismatch. Its worst sample, 56.5 dB in gain 2, moves the offset by 1.8 mV over the 1.2 V sweep. The sinks-only run gives 0.39 mV sigma of that change, so much of the CM dependence comes from the
 sinks and the shift resistors, whose currents rise with the source CM.
 
 The source imbalance adds dRs x dIin, where dIin is the change of the pin current over the sweep: 222 uA at
@@ -205,21 +209,21 @@ The gain is set by the resistor ratio, Rf / (Rs + Rin + Rx) in gain 2 and (Rx + 
 4, with Rs the bridge's 1 kOhm, which does not follow the kit's rppd corners. The review run `gain_network`
 (`make review`, schematic of the gain network alone, 2026-12-25) printed the resistances and the ideal
 ratios. The loop gain T0 at cm 0.5 is the model bench's fit in gain 2 and the loops bench's loop gain at
-1 kHz in gain 4, both from the CI run.
+1 kHz in gain 4, both from the run above.
 
 | Term at cm 0.5 | tt | slow_cold | fast_hot | Run |
 |---|---|---|---|---|
 | Rin + Rx, Rf | 4002, 10006 Ohm | 4360, 10899 Ohm | 3659, 9147 Ohm | gain_network |
 | Gain 2: ratio Rf / (1 kOhm + Rin + Rx) | 2.0002 | 2.0336 | 1.9634 | gain_network |
-| Gain 2: finite loop gain, T0 / (1 + T0) | -0.101% (T0 989) | -0.072% (1388) | -0.193% (516) | model bench fit |
+| Gain 2: finite loop gain, T0 / (1 + T0) | -0.101% (T0 991) | -0.072% (1393) | -0.194% (514) | model bench fit |
 | Gain 2: ratio times T0 / (1 + T0) | 1.9982 | 2.0321 | 1.9596 | from the two above |
 | Gain 2: measured closed-loop gain | 1.9978 | 2.0318 | 1.9586 | step |
-| Gain 2: remainder, not run apart | -0.019% | -0.017% | -0.051% | difference |
+| Gain 2: remainder, not run apart | -0.021% | -0.016% | -0.050% | difference |
 | Gain 4: ratio (Rx + Rf) / (1 kOhm + Rin) | 4.0008 | 4.1131 | 3.8794 | gain_network |
-| Gain 4: finite loop gain, T0 / (1 + T0) | -0.167% (T0 599) | -0.121% (822) | -0.306% (326) | loops |
+| Gain 4: finite loop gain, T0 / (1 + T0) | -0.166% (T0 600) | -0.121% (824) | -0.307% (325) | loops |
 | Gain 4: ratio times T0 / (1 + T0) | 3.9941 | 4.1081 | 3.8675 | from the two above |
 | Gain 4: measured closed-loop gain | 3.9934 | 4.1077 | 3.8660 | step |
-| Gain 4: remainder, not run apart | -0.018% | -0.010% | -0.040% | difference |
+| Gain 4: remainder, not run apart | -0.019% | -0.010% | -0.040% | difference |
 
 The spread over corners is almost all the rppd sheet resistance against the fixed source resistance
 (234 to 286 Ohm/sq over the res corners), so a bridge whose own resistance tracks rppd would see far
@@ -239,18 +243,18 @@ makes about 0.04%.
 
 ## Input-pin current
 
-Current into each input pin at Vid 0, from the dc bench of the CI run (extracted core). Positive current
+Current into each input pin at Vid 0, from the dc bench of the run above (extracted amplifier). Positive current
 flows from the source into the pin. Gain 4 takes more at both ends, because tap A follows the source CM
 more closely than tap B (0.8 against 0.67 of it) and its extra Ie unit adds to the reverse shift.
 
 | Source CM | 0 V | VDD/4 | VDD/2 | 3 VDD/4 | VDD |
 |---|---|---|---|---|---|
-| tt, gain 2 | -72.6 uA | -17.3 uA | 38.2 uA | 93.8 uA | 149.3 uA |
+| tt, gain 2 | -72.6 uA | -17.2 uA | 38.2 uA | 93.8 uA | 149.3 uA |
 | slow_cold, gain 2 | -66.0 uA | -19.8 uA | 26.4 uA | 72.6 uA | 118.7 uA |
-| fast_hot, gain 2 | -78.3 uA | -14.3 uA | 51.3 uA | 116.9 uA | 182.6 uA |
-| tt, gain 4 | -87.1 uA | -24.4 uA | 38.3 uA | 101.1 uA | 164.0 uA |
-| slow_cold, gain 4 | -78.2 uA | -25.9 uA | 26.6 uA | 79.0 uA | 131.4 uA |
-| fast_hot, gain 4 | -94.9 uA | -22.8 uA | 51.2 uA | 125.3 uA | 199.4 uA |
+| fast_hot, gain 2 | -78.2 uA | -14.3 uA | 51.3 uA | 116.9 uA | 182.7 uA |
+| tt, gain 4 | -87.0 uA | -24.4 uA | 38.4 uA | 101.2 uA | 164.0 uA |
+| slow_cold, gain 4 | -78.2 uA | -25.8 uA | 26.6 uA | 79.0 uA | 131.4 uA |
+| fast_hot, gain 4 | -94.9 uA | -22.8 uA | 51.2 uA | 125.3 uA | 199.5 uA |
 
 ![Input-pin current](pin_current.png)
 
@@ -259,28 +263,29 @@ more closely than tap B (0.8 against 0.67 of it) and its extra Ie unit adds to t
 With PD high every bias line is off, the output stages' sources are switched off and O1 is pulled to VSS,
 so each output settles at the far source's voltage through the string and Rs. The slew boost's sense node
 is held at VSS and its PMOS side is stacked off. G4 may sit at either level, since its inverters draw no
-static current. The startup bench of the CI run read these currents in the last microsecond before PD is
-released (extracted core).
+static current. The startup bench of the run above read these currents in the last microsecond before PD
+is released (extracted amplifier).
 
 | Current with PD high | Gain | tt, cm 0 / 0.5 / 1 | slow_cold, worst | fast_hot, cm 0 / 0.5 / 1 |
 |---|---|---|---|---|
-| Supply | 2 | 0.011 / 0.006 / 0.005 uA | 0.0006 uA | 0.88 / 0.76 / 0.60 uA |
-| Supply | 4 | 0.011 / 0.006 / 0.005 uA | 0.0006 uA | 0.88 / 0.75 / 0.60 uA |
-| Either input pin | 2 | 0.003 / 0.009 / 0.013 uA | 0.0002 uA | 0.16 / 0.58 / 0.82 uA |
-| Either input pin | 4 | 0.003 / 0.009 / 0.013 uA | 0.0002 uA | 0.16 / 0.58 / 0.82 uA |
+| Supply | 2 | 0.010 / 0.006 / 0.004 uA | 0.0005 uA | 0.87 / 0.76 / 0.60 uA |
+| Supply | 4 | 0.010 / 0.006 / 0.004 uA | 0.0005 uA | 0.87 / 0.75 / 0.59 uA |
+| Either input pin | 2 | 0.003 / 0.009 / 0.012 uA | 0.0002 uA | 0.15 / 0.58 / 0.82 uA |
+| Either input pin | 4 | 0.003 / 0.009 / 0.012 uA | 0.0002 uA | 0.15 / 0.58 / 0.82 uA |
 
 ## Noise
 
 ![Noise spectrum](noise_spectrum.png)
 
-The noise bench of the CI run printed, at 100 kHz and tt with the 1 kOhm sources included, 46.6 nV/rtHz
-with the source CM at VDD, 44.6 at VDD/2 and 39.1 at 0 V in gain 2, and 44.9, 43.0 and 37.3 in gain 4.
+The noise bench of the run above printed, at 100 kHz and tt with the 1 kOhm sources included, 46.6
+nV/rtHz with the source CM at VDD, 44.6 at VDD/2 and 39.0 at 0 V in gain 2, and 44.9, 43.0 and 37.3 in
+gain 4.
 The noise is referred to the source through the signal gain, and the amplifier's own noise reaches it
 through the noise gain over the signal gain, 3/2 in gain 2 and 5/4 in gain 4, so it weighs less in
-gain 4. The largest shares at source CM VDD are the eight degeneration resistors of the adapter sinks
-(10.6 nV/rtHz each in both gains), the two degeneration resistors of the extra currents Ie (9.0 each) and
-the two folding sinks (9.7 each in gain 2, 8.2 in gain 4). The extracted core's devices carry extraction's
-numbers, so the plot names them with their sizes.
+gain 4. The largest shares at source CM VDD in gain 2 are the two sides of the input pair (10.7 nV/rtHz each,
+four units merged into one device a side), the eight degeneration resistors of the adapter sinks (10.6
+each), the two folding sinks (9.7 each) and the two degeneration resistors of the extra currents Ie (9.0
+each). The extracted devices carry extraction's numbers, so the plot names them with their sizes.
 
 ## Distortion
 
@@ -298,21 +303,38 @@ The transistors were run for three periods of the same signal with the source CM
 
 | Corner | Gain 2 | Gain 4 |
 |---|---|---|
-| tt | -84.7 to -86.0 dBc | -79.6 to -82.5 dBc |
-| slow_cold | -79.6 to -81.8 dBc | -73.5 to -77.0 dBc |
-| fast_hot | -81.9 to -82.4 dBc | -78.8 to -79.9 dBc |
+| tt | -84.6 to -85.8 dBc | -79.4 to -82.3 dBc |
+| slow_cold | -79.4 to -81.6 dBc | -73.3 to -76.8 dBc |
+| fast_hot | -81.8 to -82.3 dBc | -78.7 to -79.8 dBc |
 
 Gain 4 reads 3 to 6 dB worse, about what its loop gain, lower by 4.4 dB, would give; no run split the
-difference further. It is worst at source CM VDD at every corner. The model's swept record reads -85.8, -81.5 and -82.2 dBc at the
+difference further. It is worst at source CM VDD at every corner. The model's swept record reads -85.7, -81.4 and -82.1 dBc at the
 same corners in gain 2. The model's THD at a fixed source CM is not compared with the transistors yet.
 
-## Area
+## Layout and area
 
-The drawn core (haarfa_input) is 528.1 x 462.7 um, 0.244 mm2 (CI run), a placement in rows that leaves
-much of it empty: its devices take 30,000 um2, so the layout is 8.1 times its device area. The other
-blocks, not drawn yet, take 26,300 um2 of device area by their schematics (sum of W x L of every MOS, rppd
-and MIM device; the two output stages 8,570 um2, the folding stage 9,490, the gain network 5,260, the CM
-loop 2,400, the bias 610). At the core's ratio the whole amplifier would be about 0.46 mm2, and at a ratio
-of 3 about 0.17 mm2. Area is reported here and binds nothing.
+Every block is drawn, and the top cell places them with the signal flowing left to right from the gain
+network at the input pins through the core and the folded cascode to the two output stages, which sit
+mirrored above and below the amplifier's axis with the CMFB between them. The bias is at the left end. P
+and N nets run in two Metal5 channels, above and below the axis, on matching track numbers, and each pair
+matches in length to within 3 um. Sizes are those of the drawn cells (signoff's area figures of the run
+above); device area is the sum of W x L of every MOS, rppd and MIM device in the schematic.
+
+| Cell | Size | Area | Device area |
+|---|---|---|---|
+| haarfa_gain, gain network | 200.2 x 78.6 um | 15,734 um2 | 5,260 um2 |
+| haarfa_input, adapter and pair | 528.1 x 462.7 um | 244,330 um2 | 30,000 um2 |
+| haarfa_fold, folded cascode | 155.6 x 280.9 um | 43,721 um2 | 9,490 um2 |
+| haarfa_out, one output stage (two placed) | 104.2 x 126.8 um | 13,212 um2 | 4,285 um2 |
+| haarfa_cmfb, output CM loop | 122.7 x 169.7 um | 20,814 um2 | 2,400 um2 |
+| haarfa_bias, bias and decoding | 177.5 x 88.3 um | 15,682 um2 | 610 um2 |
+| haarfa, the whole amplifier | 1236.2 x 517.7 um | 0.640 mm2 | 56,300 um2 |
+
+The six blocks take 0.367 mm2 between them, and the top cell's box is 0.640 mm2 because every block
+stands in one row at the core's height. The aim of less than 0.2 mm2 for the whole amplifier is not met:
+the core alone, a sparse first placement in rows, takes 0.244 mm2, 8.1 times its device area. Area binds
+nothing, and the core has not been redrawn denser.
+
+![Whole layout](../layout/haarfa.png)
 
 ![Core layout](../layout/haarfa_input.png)

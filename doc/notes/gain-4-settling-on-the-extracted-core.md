@@ -21,3 +21,5 @@ Each of the first four changes also acts on gain 2, which is then damped less he
 The extra tail current raised the gain-4 crossover by only 10 to 15% (4.6 to 5.5 MHz), because the pair sits near weak inversion and its gate pole stays where it was, and the loop rang more. It met 250 ns at the six points run, with 13 ns to spare, and was not taken further.
 
 Not mended. The circuit stays as landed and settle_g4 is in signoff/pending with its best figure. The way that remains open is a model with the gate pole and the output pole apart, which follows gain 2's late lobes, so that a compensation that settles faster in both gains can be judged against it.
+
+Later, with every block drawn. The rows moved to the merged extraction of all six blocks, and with Rz at 2 kOhm the gain-4 step settled in 237.5 ns at worst (slow_cold, cm 0). The same step on Magic's finger-by-finger netlist read 254.0 ns; the two netlists differ in the drain junction capacitance of the large devices (extracted-fingers-slow-the-benches.md). The nulling resistor then went to 1.75 kOhm for the model's sake (model-settling-on-the-drawn-amplifier.md), which gives 247.2 ns at worst, met with 2.8 ns to spare.
