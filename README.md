@@ -216,8 +216,11 @@ project's own. The model is built for gain 2 only. The full table that signoff p
 | Settling to 0.1% of the new Vod after G4 rises or falls, Vid 0.1 V, the worse edge | at most 1000 | 241.66 | ns | tt cm=0 | 169.08 | 241.66 | met |
 | Gain and output CM right before and after each G4 edge, no stuck state | at least 1 | 1 |  | tt cm=0 | 1 | 1 | met |
 
-signoff/pending holds two rows. The full-swing THD at the two hot crossings with a 1.08 V supply
-(doc/crossings.md) is the project's own open item, which no configuration of CI runs. The bias block's own
+signoff/pending holds four rows. Three are the project's own items at the corner crossings, which no
+configuration of CI runs (doc/crossings.md, `make crossings` on the same commit): the full-swing THD at the
+two hot crossings with a 1.08 V supply, gain 4's settling at ff_hot_high_rhigh (257.3 ns), and the design's
+own 55-degree bound on the output CM loop's phase margin at ss_cold_low_rlow (54.5 degrees, against the
+specification's 50, which holds). The bias block's own
 row is missed: a 20/4 um NMOS unit on VBN runs 8 to 14% high with its drain at VDD/2, against the 7% that
 the row allows it, because the weak-inversion reference diode sits at only 0.21 to 0.28 V of VDS. The
 uncascoded VBN copies in the other blocks were sized with that current in place, and every row of the

@@ -86,10 +86,12 @@ carries more drain junction capacitance on the large devices than the kit's mult
 step read 254.0 ns with the earlier 2 kOhm nulling resistor (doc/notes/extracted-fingers-slow-the-benches.md),
 so this row is thin.
 
-At the six corner crossings (doc/crossings.md, `make crossings`) the full-swing THD misses -70 dBc at 105 C
-and 1.08 V: -64.0 dBc at ff and -64.2 at fs in gain 2, -59.1 at both in gain 4, at source CM VDD. There
-the outputs come within 0.14 V of each rail and the first-stage output swings across most of the room
-between its two cascodes. This case is open in signoff/pending with its attempts.
+At the six corner crossings (doc/crossings.md, `make crossings` on the same commit) the full-swing THD
+misses -70 dBc at 105 C and 1.08 V: -63.9 dBc at ff and -64.0 at fs in gain 2, -58.9 at both in gain 4,
+at source CM VDD. There the outputs come within 0.14 V of each rail and the first-stage output swings
+across most of the room between its two cascodes. The crossings also miss gain 4's settling at
+ff_hot_high_rhigh (257.3 ns) and the design's own 55-degree bound on the output CM loop at
+ss_cold_low_rlow (54.5 degrees). The three are open in signoff/pending.
 
 The model bench printed these settling times (0.1% of the 0.8 Vppd step, the worse of the two edges):
 
