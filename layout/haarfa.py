@@ -4,7 +4,7 @@ import sys
 
 from draw import L, PITCH, TRACK, db, snap
 
-BLOCKS = os.environ.get("HAARFA_BLOCKS", "build/layout")
+BLOCKS = "build/layout"
 
 # instance, cell, block port to amplifier net; the output stage below the axis is the mirrored copy
 INSTANCES = [
@@ -17,6 +17,7 @@ INSTANCES = [
     ("outn", "haarfa_out", {"IN": "O1N", "OUT": "OUTN"}),
 ]
 PORTS = "VDD VSS INP INN OUTP OUTN IBIAS PD G4".split()
+OUTPUTS = ("OUTP", "OUTN")
 
 # P nets run in the channel above the axis and N nets in the one below, each pair on the same track number
 P_NETS = "INP AP BP D1P O1P OUTP".split()
@@ -116,13 +117,12 @@ def build(path):
             if net is None:
                 continue
             x = (trans * db.DPoint(x_local, 0)).x
-            sides = []
-            if (name == "outp" or net in P_NETS or net in SHARED) and name != "outn":
-                sides.append("above")
-            if (name == "outn" or net in N_NETS or net in BELOW or net in POWER) and name != "outp":
-                sides.append("below")
-            if net in POWER and name not in ("outp", "outn"):
-                sides = ["above", "below"]
+            if name == "outp":
+                sides = ["above"]
+            elif name == "outn":
+                sides = ["below"]
+            else:
+                sides = [side for side, joined in (("above", above + POWER), ("below", below + POWER)) if net in joined]
             low, high = box.bottom, box.top
             for side in sides:
                 y = tracks[(side, net)]
@@ -140,11 +140,11 @@ def build(path):
         y = tracks[(side, net)]
         width = POWER_WIDTH if net in POWER else TRACK
         if net in PORTS:
-            x1 = min(x1, -GAP) if net not in ("OUTP", "OUTN") else x1
-            x2 = max(x2, x_right + GAP) if net in ("OUTP", "OUTN") else x2
+            x1 = min(x1, -GAP) if net not in OUTPUTS else x1
+            x2 = max(x2, x_right + GAP) if net in OUTPUTS else x2
         top.box("m5", x1 - TRACK / 2, y - width / 2, x2 + TRACK / 2, y + width / 2, net)
         if net in PORTS:
-            end = x2 if net in ("OUTP", "OUTN") else x1
+            end = x2 if net in OUTPUTS else x1
             top.box("m5.pin", end - TRACK / 2, y - width / 2, end + TRACK / 2, y + width / 2)
             top.top.shapes(top.layers["m5.text"]).insert(db.DText(net, db.DTrans(db.DVector(end, y))))
 

@@ -1,7 +1,7 @@
 # Parallel fingers of a Magic extraction merged into one device each: merge.py IN.spice OUT.spice
 #
 # Magic lists every finger of a PCell as a transistor of its own, which made the amplifier's benches about
-# three times slower than its schematic. Fingers with the same gate, bulk, length and pair of channel
+# four times slower than its schematic. Fingers with the same gate, bulk, length and pair of channel
 # nodes become one device of their summed width with ng set to their count; their junction areas and
 # perimeters are summed onto the node that they sit on. Wire capacitors, resistors and MIMs pass unchanged.
 import sys
@@ -37,10 +37,10 @@ def merge(lines):
         flipped = drain != group["drain"]
         group["w"] += number(params["w"])
         group["ng"] += int(params.get("ng", "1"))
-        for area, node in (("a", "d"), ("p", "d")):
-            own, other = area + node, area + "s"
-            group[own] += number(params[other if flipped else own])
-            group[other] += number(params[own if flipped else other])
+        for kind in ("a", "p"):
+            on_drain, on_source = kind + "d", kind + "s"
+            group[on_drain] += number(params[on_source if flipped else on_drain])
+            group[on_source] += number(params[on_drain if flipped else on_source])
 
     devices = []
     for index, key in enumerate(order):
