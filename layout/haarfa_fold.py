@@ -52,7 +52,7 @@ BIAS_RES = (1, 38.3, "VDD", "LS")
 # the 1 MOhm lag resistor, 50 segments of 38.5 um
 LAG = dict(count=50, w=0.5, l=38.5, ends=("CMC", "CMS"))
 
-CAPS = [(52, "CMS", "VSS"), (45, "VDD", "FAST")]
+CAPS = [(74, "CMS", "VSS"), (45, "VDD", "FAST")]
 
 
 def build(path):

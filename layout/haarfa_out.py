@@ -16,18 +16,19 @@ LOAD = [
     [("MPA", "p", 500, 1, 50, "OUT", "VBP", "SMP")],
     [("MPB", "p", 500, 1, 50, "OUT", "VBP", "SMP"), ("MPS", "p", 200, 0.5, 20, "SMP", "PDN", "VDD")],
 ]
-NULLING = dict(w=2, l=13.1)
-CC = 56
+NULLING = dict(w=2, l=15)
+CC = 54
 
 
 def build(path):
     block = Block("haarfa_out", PORTS, PROBES)
 
-    # Cc beside the driver, its top plate (MID) next to the nulling resistor from IN
+    # Cc beside the driver, its top plate (MID) next to the nulling resistor from IN; its plate contacts
+    # symmetric about its centre line, so the mirrored stage's Cc is drawn as this one
     def driver_row(r):
         small_row(DRIVER)(r)
         r.resistor(NULLING["w"], NULLING["l"], ("IN", "MID"))
-        r.cap(CC, "MID", "OUT")
+        r.cap(CC, "MID", "OUT", symmetric=True)
 
     block.row(driver_row, "n")
     for devices in LOAD:

@@ -19,10 +19,10 @@ CWAP AP VSS 57f
 CWAN AN VSS 57f
 CWBP BP VSS 57f
 CWBN BN VSS 57f
-CWD1P D1P VSS 83f
-CWD1N D1N VSS 83f
-CWO1P O1P VSS 42f
-CWO1N O1N VSS 42f
+CWD1P D1P VSS 84f
+CWD1N D1N VSS 84f
+CWO1P O1P VSS 43f
+CWO1N O1N VSS 43f
 CWOUTP OUTP VSS 107f
 CWOUTN OUTN VSS 107f
 CWCTL CTL VSS 58f
@@ -32,7 +32,7 @@ CWVBP VBP VSS 237f
 CWVBNC VBNC VSS 97f
 CWVBPC VBPC VSS 97f
 CWPDN PDN VSS 239f
-CWPDB PDB VSS 155f
+CWPDB PDB VSS 156f
 CWSEL2 SEL2 VSS 71f
 CWSEL4 SEL4 VSS 71f
 .ends haarfa

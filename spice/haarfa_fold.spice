@@ -54,7 +54,7 @@ XRCS47 RCS46 RCS47 VSS rppd w=0.5u l=38.5u                     ; segment as XRCS
 XRCS48 RCS47 RCS48 VSS rppd w=0.5u l=38.5u                     ; segment as XRCS1
 XRCS49 RCS48 RCS49 VSS rppd w=0.5u l=38.5u                     ; segment as XRCS1
 XRCS50 RCS49 CMS VSS rppd w=0.5u l=38.5u                       ; segment as XRCS1
-XCCS CMS VSS cap_cmim w=52u l=52u                              ; 4 pF beside the 13 to 17 pF of both gates, a lag near 8 kHz
+XCCS CMS VSS cap_cmim w=74u l=74u                              ; 8 pF beside the 13 to 17 pF of both gates, a lag near 7 kHz; at 4 pF pm_cm read 54.5 deg at ss_cold_low_rlow
 
 * start-up precharge of the slow path from a replica, for about 7 us after power-down ends
 XPFR CMR VBP VDD VDD sg13_lv_pmos w=40u l=1u ng=4              ; 10 uA copy

@@ -10,7 +10,7 @@ XMPS SMP PDN VDD VDD sg13_lv_pmos w=200u l=0.5u ng=20            ; stacked off s
 XNOFF IN PDN VSS VSS sg13_lv_nmos w=1u l=0.13u                   ; holds O1 at VSS, so the driver takes no current from the pins
 
 * compensation
-XRZ IN MID VSS rppd w=2u l=13.1u                                 ; 1.75 kOhm, about 2.6/gm2, puts the zero ahead of the output pole; at 2 kOhm the drawn amplifier rang on past the model at slow_cold
-XCC MID OUT cap_cmim w=56u l=56u                                 ; 4.7 pF, gm1/(2 pi 30 MHz) for 0.9 mS
+XRZ IN MID VSS rppd w=2u l=15u                                   ; 2 kOhm, about 3/gm2, puts the zero ahead of the output pole; at 1.75 kOhm with 4.7 pF gain 4 took 257 ns at ff_hot_high_rhigh
+XCC MID OUT cap_cmim w=54u l=54u                                 ; 4.4 pF, gm1/(2 pi 33 MHz) for 0.9 mS; 4.7 pF with 2 kOhm rang on past the model at slow_cold
 
 .ends haarfa_out
