@@ -9,8 +9,8 @@ bench or run that covers it. In the first four sections the figures come
 from the CI run that landed the change each section describes, before the second gain setting was added
 (``signoff run signoff/haarfa.toml``, the input stage extracted from its layout with capacitance only, the
 other blocks from their schematics). The last two sections, on the second gain setting, take theirs from
-the CI run whose table is in README.md and from ``make crossings`` of the same circuit (recorded in
-``doc/crossings.md``).
+the CI run that each names and from ``make crossings`` of the same circuit; where a later change moved a
+figure, the row says so and names its run.
 
 The plan
 --------
@@ -28,10 +28,11 @@ The plan
      - A 1 pF Cc with a 30 uA pair puts the crossover at 17 to 20 MHz, on top of the 12 to 20 MHz pole of
        the pair gates behind Rsh, so pm_dm falls to 38 to 45 degrees and settling takes about 300 ns.
      - serious
-     - Cc is 4.7 pF per side with a 1.75 kOhm nulling resistor (2 kOhm until every block was drawn), Rsh + Z
+     - Cc is 4.4 pF per side with a 2 kOhm nulling resistor (4.7 pF with 2 kOhm until every block was drawn,
+       then 4.7 pF with 1.75 kOhm until the crossings were mended), Rsh + Z
        is 3.67 kOhm, and the pair is four 80/1 um units a side at 45 uA.
-     - loops and step at every corner and cm, every block extracted: pm_dm 57.5 degrees (fast_hot cm 0) and
-       settle_ns 193.9 ns (fast_hot cm 1) at worst (signoff run on commit c6bcb84). ``make review`` runs bench/gate_pole.sp on the schematic. Its transfer V(GP,GN)/V(SUMP,SUMN)
+     - loops and step at every corner and cm, every block extracted: pm_dm 57.4 degrees (fast_hot cm 0) and
+       settle_ns 184.2 ns (fast_hot cm 1) at worst (signoff run on commit ab182fc). ``make review`` runs bench/gate_pole.sp on the schematic. Its transfer V(GP,GN)/V(SUMP,SUMN)
        read 21.7 MHz at slow_cold with Rsh 2 kOhm; with the string SUMP is tap B and Rsh 0.33 kOhm, so
        it now reads only the shift resistor's own pole, 119 MHz at slow_cold (132 at tt, 149 at
        fast_hot), while the pole of Rsh + Z is in the model bench's loop fit. At slow_cold the pair has
@@ -369,7 +370,10 @@ runs marked schematic.
        gain 4 (4.0 to 4.8 MHz against 6.3 to 7.7) and raises pm_dm. The price is a slower step: gain-4
        settling reads 198 to 250.1 ns, at slow_cold, cm 0, 0.1 ns over the limit, and up to 262.5 ns at
        the hot crossings. Six attempts to speed it up are in
-       doc/notes/gain-4-settling-on-the-extracted-core.md; the row is open in signoff/pending.
+       doc/notes/gain-4-settling-on-the-extracted-core.md. Later, with every block drawn, the nulling
+       resistor went to 2 kOhm with Cc at 4.4 pF, and gain-4 settling reads at most 234.8 ns at the corners
+       and 243.9 ns at the crossings (signoff run and ``make crossings`` on commit ab182fc), so the row is
+       met and no longer pending.
      - step and loops at g4 = 1, every corner and crossing: pm_cm 63.7 degrees at worst at the corners
        and 60.1 at the crossings; settle_g4 (open).
    * - R23

@@ -38,7 +38,7 @@ offset.
 
 ## Electrical characteristics
 
-Every figure below is from `signoff run` of every configuration in a fresh clone of commit c6bcb84 on
+Every figure below is from `signoff run` of every configuration in a fresh clone of commit ab182fc on
 2026-12-25 (signoff 1.6c; signoff/haarfa.toml SIGNOFF PASS), unless the text says otherwise. Every row
 simulates the whole amplifier extracted: each of the six blocks from its own layout (capacitance only, the
 fingers of each device merged into one as the kit's ng form has them), and the wires between the blocks
@@ -52,20 +52,20 @@ VDD/2 and VDD that the row names. Mismatch rows are 30 fixed-seed samples at tt.
 |---|---|---|---|---|---|---|---|
 | Closed-loop gain at tt | 1.99 to 2.01 V/V, 3.98 to 4.02 V/V | 1.9978 | 1.9977 | 3.9934 | 3.9934 | tt cm 1 / tt cm 0.5 | step |
 | Closed-loop gain, every corner | 1.9 to 2.1 V/V, 3.8 to 4.2 V/V | 1.9978 | 1.9585 | 3.9934 | 3.8656 | fast_hot cm 1 / fast_hot cm 0 | step |
-| 0.1% settling, 0.8 Vppd output step | at most 250 ns | 187.5 ns | 193.9 ns | 193.0 ns | 247.2 ns | fast_hot cm 1 / slow_cold cm 0 | step |
-| Offset sigma, source CM 0 V | at most 2 mV | 0.75 mV | 0.75 mV | 0.73 mV | 0.73 mV | tt, 30 samples | dc |
-| Offset sigma, source CM VDD/2 | at most 2 mV | 0.72 mV | 0.72 mV | 0.67 mV | 0.67 mV | tt, 30 samples | dc |
-| Offset sigma, source CM VDD | at most 3.5 mV | 0.77 mV | 0.77 mV | 0.75 mV | 0.75 mV | tt, 30 samples | dc |
-| Offset sigma at VDD/2 (stretch) | at most 1 mV | 0.72 mV | 0.72 mV | | | tt, 30 samples | dc |
-| DC CMRR, source CM 0 V to VDD, each sample | at least 48 dB | 68.3 dB (median) | 56.5 dB | 71.9 dB (median) | 53.9 dB | tt sample 11 / sample 11 | dc |
+| 0.1% settling, 0.8 Vppd output step | at most 250 ns | 177.5 ns | 184.2 ns | 221.9 ns | 234.8 ns | fast_hot cm 1 / slow_cold cm 0 | step |
+| Offset sigma, source CM 0 V | at most 2 mV | 0.76 mV | 0.76 mV | 0.73 mV | 0.73 mV | tt, 30 samples | dc |
+| Offset sigma, source CM VDD/2 | at most 2 mV | 0.71 mV | 0.71 mV | 0.66 mV | 0.66 mV | tt, 30 samples | dc |
+| Offset sigma, source CM VDD | at most 3.5 mV | 0.74 mV | 0.74 mV | 0.74 mV | 0.74 mV | tt, 30 samples | dc |
+| Offset sigma at VDD/2 (stretch) | at most 1 mV | 0.71 mV | 0.71 mV | | | tt, 30 samples | dc |
+| DC CMRR, source CM 0 V to VDD, each sample | at least 48 dB | 68.3 dB (median) | 56.5 dB | 72.4 dB (median) | 53.9 dB | tt sample 11 / sample 11 | dc |
 | Gain change over source CM 0 V to VDD | at most 0.3% | 0.009% | 0.017% | 0.003% | 0.019% | slow_cold / slow_cold | dc |
-| Phase margin, differential loop | at least 50 deg | 61.2 deg | 57.5 deg | 67.0 deg | 64.2 deg | fast_hot cm 0 / slow_cold cm 0 | loops |
-| Phase margin, adapter loop | at least 50 deg | 67.2 deg | 63.4 deg | 63.1 deg | 59.4 deg | slow_cold cm 0.5 / slow_cold cm 0.5 | loops |
-| Phase margin, output CM loop | at least 50 deg, own bound 55 | 62.0 deg | 58.9 deg | 62.0 deg | 59.0 deg | slow_cold cm 0 / slow_cold cm 0 | loops |
+| Phase margin, differential loop | at least 50 deg | 61.4 deg | 57.4 deg | 66.8 deg | 64.0 deg | fast_hot cm 0 / fast_hot cm 0 | loops |
+| Phase margin, adapter loop | at least 50 deg | 67.2 deg | 63.3 deg | 63.1 deg | 59.4 deg | slow_cold cm 0.5 / slow_cold cm 0.5 | loops |
+| Phase margin, output CM loop | at least 50 deg, own bound 55 | 65.5 deg | 64.4 deg | 65.5 deg | 64.5 deg | slow_cold cm 0 / slow_cold cm 0 | loops |
 | Start-up after power-down | working | working | working | working | working | every corner and CM | startup |
 | Input noise at 100 kHz, source CM VDD | at most 60 nV/rtHz | 46.6 nV/rtHz | | 44.9 nV/rtHz | | tt only | noise |
 | Supply current, 1.2 V, 27 C | at most 2 mA | 0.98 mA | | 1.00 mA | | tt only | supply |
-| Model against transistors, 0.1% settling | at most 15% | 2.8% | 4.7% | | | slow_cold | model |
+| Model against transistors, 0.1% settling | at most 15% | 3.9% | 6.6% | | | slow_cold | model |
 | THD, 1.6 Vppd at 10 kHz, CM swept (stretch) | at most -70 dBc | -85.7 dBc | -81.4 dBc | | | slow_cold | model |
 | Supply current with PD high | at most 1 uA | 0.006 uA | 0.87 uA | 0.006 uA | 0.87 uA | fast_hot cm 0 | startup |
 | Current into either input pin, PD high | at most 1 uA | 0.009 uA | 0.82 uA | 0.009 uA | 0.82 uA | fast_hot cm 1 | startup |
@@ -73,41 +73,42 @@ VDD/2 and VDD that the row names. Mismatch rows are 30 fixed-seed samples at tt.
 | Sink VDS - VDSAT, source CM 0 V | at least 30 mV | 242 mV | 207 mV | 243 mV | 207 mV | fast_hot | dc |
 | Sink VDS - VDSAT, source CM VDD | at least 30 mV | 81 mV | 38.8 mV | 80 mV | 40.3 mV | fast_hot | dc |
 | Least sink current, source CM 0 V | at least 20 uA | 38.5 uA | 27.0 uA | 38.4 uA | 28.5 uA | slow_cold | dc |
-| Recovery after a source-CM step of VDD, worse edge | at most 1000 ns | 353 ns | 413 ns | 387 ns | 461 ns | fast_hot | cm_step |
-| THD, 1.6 Vppd at 10 kHz, source CM held fixed | at most -70 dBc | -85.1 dBc | -79.4 dBc | -80.8 dBc | -73.3 dBc | slow_cold cm 1 | swing |
-| Settling after a G4 edge into this gain, Vid 0.1 V | at most 1000 ns | 169.4 ns | 208.2 ns | 225.0 ns | 241.7 ns | fast_hot cm 0 / tt cm 0 | mode |
+| Recovery after a source-CM step of VDD, worse edge | at most 1000 ns | 351 ns | 411 ns | 384 ns | 458 ns | fast_hot | cm_step |
+| THD, 1.6 Vppd at 10 kHz, source CM held fixed | at most -70 dBc | -85.2 dBc | -79.5 dBc | -80.9 dBc | -73.4 dBc | slow_cold cm 1 | swing |
+| Settling after a G4 edge into this gain, Vid 0.1 V | at most 1000 ns | 161.3 ns | 199.3 ns | 220.6 ns | 233.7 ns | fast_hot cm 0 / tt cm 0 | mode |
 | Input stage alone, offset sigma at the source | at most 1.41 mV | 0.77 mV | 0.77 mV | | | tt, cm 0.5, 30 samples | core |
 
 The rows from the power-down supply current onwards, but the last, are the project's own rows, as are the
 55-degree bound of the output CM loop and every gain-4 row. The last row is the drawn core's own
 configuration (signoff/haarfa_input.toml), with the same run's DRC (no error) and LVS (match). The gain-4
-settling is met with 2.8 ns to spare at slow_cold, cm 0. On Magic's finger-by-finger netlist, which
+settling is met with 15.2 ns to spare at slow_cold, cm 0, with the nulling resistor at 2 kOhm and Cc at
+4.4 pF (doc/notes/gain-4-settling-on-the-extracted-core.md). On Magic's finger-by-finger netlist, which
 carries more drain junction capacitance on the large devices than the kit's multi-finger form, the same
-step read 254.0 ns with the earlier 2 kOhm nulling resistor (doc/notes/extracted-fingers-slow-the-benches.md),
-so this row is thin.
+step read 254.0 ns with 2 kOhm and 4.7 pF against 237.5 ns on the merged form
+(doc/notes/extracted-fingers-slow-the-benches.md); that netlist was not run with 4.4 pF.
 
 At the six corner crossings (doc/crossings.md, `make crossings` on the same commit) the full-swing THD
-misses -70 dBc at 105 C and 1.08 V: -63.9 dBc at ff and -64.0 at fs in gain 2, -58.9 at both in gain 4,
+misses -70 dBc at 105 C and 1.08 V: -64.0 dBc at ff and -64.1 at fs in gain 2, -59.0 at both in gain 4,
 at source CM VDD. There the outputs come within 0.14 V of each rail and the first-stage output swings
-across most of the room between its two cascodes. The crossings also miss gain 4's settling at
-ff_hot_high_rhigh (257.3 ns) and the design's own 55-degree bound on the output CM loop at
-ss_cold_low_rlow (54.5 degrees). The three are open in signoff/pending.
+across most of the room between its two cascodes. It is open in signoff/pending. Gain 4's settling
+(243.9 ns at worst, ff_hot_high_rhigh) and the design's own 55-degree bound on the output CM loop (59.1
+degrees at worst, ss_cold_low_rlow) are met there.
 
 The model bench printed these settling times (0.1% of the 0.8 Vppd step, the worse of the two edges):
 
 | Corner | cm 0 transistors / model | cm 0.5 transistors / model | cm 1 transistors / model | Worst error |
 |---|---|---|---|---|
-| tt | 183.5 / 178.4 ns | 187.5 / 183.4 ns | 190.7 / 186.9 ns | 2.8% |
-| slow_cold | 186.6 / 177.7 ns | 188.9 / 180.2 ns | 153.0 / 148.1 ns | 4.7% |
-| fast_hot | 183.0 / 182.0 ns | 188.7 / 188.0 ns | 193.9 / 194.1 ns | 0.5% |
+| tt | 173.5 / 166.8 ns | 177.5 / 171.6 ns | 180.7 / 174.7 ns | 3.9% |
+| slow_cold | 176.0 / 164.9 ns | 177.8 / 166.2 ns | 143.9 / 138.2 ns | 6.6% |
+| fast_hot | 173.5 / 171.3 ns | 179.0 / 177.1 ns | 184.2 / 183.0 ns | 1.2% |
 
 These are gain 2. The step bench of the same run settled in gain 4 as below, transistors only:
 
 | Corner | cm 0 | cm 0.5 | cm 1 |
 |---|---|---|---|
-| tt | 240.5 ns | 193.0 ns | 200.8 ns |
-| slow_cold | 247.2 ns | 197.9 ns | 215.0 ns |
-| fast_hot | 240.8 ns | 193.3 ns | 201.6 ns |
+| tt | 230.5 ns | 221.9 ns | 189.0 ns |
+| slow_cold | 234.8 ns | 186.6 ns | 203.0 ns |
+| fast_hot | 231.8 ns | 225.3 ns | 189.3 ns |
 
 ![Step response](step_response.png)
 
@@ -120,12 +121,12 @@ nulling resistor): 128 to 145 ns, 158 to
 
 | Corner | Gain | Rising edge | Falling edge | Peak Vod error | Output CM excursion |
 |---|---|---|---|---|---|
-| tt | 2 | 307 ns | 353 ns | 4.0 mV | 33 mV |
-| slow_cold | 2 | 274 ns | 311 ns | 2.8 mV | 45 mV |
-| fast_hot | 2 | 362 ns | 413 ns | 4.1 mV | 44 mV |
-| tt | 4 | 350 ns | 387 ns | 4.5 mV | 42 mV |
-| slow_cold | 4 | 309 ns | 404 ns | 3.5 mV | 52 mV |
-| fast_hot | 4 | 418 ns | 461 ns | 5.5 mV | 48 mV |
+| tt | 2 | 305 ns | 351 ns | 4.1 mV | 35 mV |
+| slow_cold | 2 | 272 ns | 310 ns | 2.9 mV | 48 mV |
+| fast_hot | 2 | 360 ns | 411 ns | 4.2 mV | 44 mV |
+| tt | 4 | 345 ns | 384 ns | 4.8 mV | 43 mV |
+| slow_cold | 4 | 305 ns | 400 ns | 3.8 mV | 55 mV |
+| fast_hot | 4 | 414 ns | 458 ns | 5.5 mV | 48 mV |
 
 ![Source-CM step](cm_step.png)
 
@@ -139,17 +140,17 @@ that the fit implies.
 
 | Parameter | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| DC loop gain T0 | 991 (59.9 dB) | 1393 (62.9 dB) | 514 (54.2 dB) |
-| First pole p1 | 8.1 kHz | 6.0 kHz | 14.4 kHz |
-| Second pole p2 | 12.8 MHz | 13.3 MHz | 12.5 MHz |
-| Zero z | 1740 MHz | 134 MHz | -120 MHz |
+| DC loop gain T0 | 990 (59.9 dB) | 1392 (62.9 dB) | 514 (54.2 dB) |
+| First pole p1 | 8.7 kHz | 6.5 kHz | 15.5 kHz |
+| Second pole p2 | 13.5 MHz | 14.4 MHz | 12.9 MHz |
+| Zero z | 463 MHz | 123 MHz | -161 MHz |
 | Pair transconductance | 0.856 mS | 0.978 mS | 0.723 mS |
 | First-stage limiting current | 80.8 uA | 77.2 uA | 82.1 uA |
-| Equivalent Miller capacitance | 5.7 pF | 6.2 pF | 5.2 pF |
-| Differential slew rate | 14.2 V/us | 12.4 V/us | 15.8 V/us |
+| Equivalent Miller capacitance | 5.3 pF | 5.8 pF | 4.8 pF |
+| Differential slew rate | 15.2 V/us | 13.4 V/us | 17.0 V/us |
 | Adapter loop crossover | 3.3 MHz | 3.9 MHz | 2.6 MHz |
-| Output CM loop crossover | 1.0 MHz | 0.86 MHz | 1.0 MHz |
-| Source CM over which the adapter holds | -0.125 to 1.25 VDD | -0.15 to 1.25 VDD | 0.05 to 1.25 VDD |
+| Output CM loop crossover | 1.09 MHz | 0.91 MHz | 1.12 MHz |
+| Source CM over which the adapter holds | -0.125 to 1.25 VDD | -0.125 to 1.25 VDD | 0.05 to 1.25 VDD |
 
 The adapter holds where it still takes up more than half of a CM change at the summing nodes. The block
 run sweeps the source CM from -0.25 to 1.25 of VDD, so 1.25 is the end of the sweep, not a limit found. At
@@ -175,14 +176,15 @@ squares. All of it is gain 2.
 |---|---|---|---|---|
 | Adapter sinks and their resistors only | 0.33 mV | 0.51 mV | 0.62 mV | make review (schematic) |
 | Input stage alone, sinks included | 0.64 mV | 0.77 mV | not run | core row, the run above |
-| Rest of the amplifier | 0.39 mV | not known | not known | difference of the two rows |
-| Whole amplifier | 0.75 mV | 0.72 mV | 0.77 mV | dc, the run above |
+| Rest of the amplifier | 0.41 mV | not known | not known | difference of the two rows |
+| Whole amplifier | 0.76 mV | 0.71 mV | 0.74 mV | dc, the run above |
 
 Each of these sigmas comes from 30 samples, so it carries about 13% of statistical uncertainty, and a change
-of the netlist deals the fixed seeds to the devices afresh: the whole amplifier read 0.77, 0.80 and 1.05 mV
+of the netlist deals the fixed seeds to the devices afresh: the whole amplifier read 0.75, 0.72 and 0.77 mV
+with 4.7 pF and 1.75 kOhm in the output stages (commit c6bcb84), 0.77, 0.80 and 1.05 mV
 before the blocks other than the core were drawn, and 0.93, 1.00 and 1.20 mV before the second gain
 setting. At VDD/2 the whole amplifier now reads below the input stage alone, so the rest of the amplifier
-is known only to within that scatter. Gain 4 reads 0.73, 0.67 and 0.75 mV, lower because the amplifier's
+is known only to within that scatter. Gain 4 reads 0.73, 0.66 and 0.74 mV, lower because the amplifier's
 own offset reaches the source through 5/4 rather than 3/2.
 
 A further term is systematic and lies outside the amplifier: the input-pin current flows through each side's
@@ -217,12 +219,12 @@ ratios. The loop gain T0 at cm 0.5 is the model bench's fit in gain 2 and the lo
 |---|---|---|---|---|
 | Rin + Rx, Rf | 4002, 10006 Ohm | 4360, 10899 Ohm | 3659, 9147 Ohm | gain_network |
 | Gain 2: ratio Rf / (1 kOhm + Rin + Rx) | 2.0002 | 2.0336 | 1.9634 | gain_network |
-| Gain 2: finite loop gain, T0 / (1 + T0) | -0.101% (T0 991) | -0.072% (1393) | -0.194% (514) | model bench fit |
+| Gain 2: finite loop gain, T0 / (1 + T0) | -0.101% (T0 990) | -0.072% (1392) | -0.194% (514) | model bench fit |
 | Gain 2: ratio times T0 / (1 + T0) | 1.9982 | 2.0321 | 1.9596 | from the two above |
 | Gain 2: measured closed-loop gain | 1.9978 | 2.0318 | 1.9586 | step |
 | Gain 2: remainder, not run apart | -0.021% | -0.016% | -0.050% | difference |
 | Gain 4: ratio (Rx + Rf) / (1 kOhm + Rin) | 4.0008 | 4.1131 | 3.8794 | gain_network |
-| Gain 4: finite loop gain, T0 / (1 + T0) | -0.166% (T0 600) | -0.121% (824) | -0.307% (325) | loops |
+| Gain 4: finite loop gain, T0 / (1 + T0) | -0.166% (T0 601) | -0.121% (826) | -0.307% (325) | loops |
 | Gain 4: ratio times T0 / (1 + T0) | 3.9941 | 4.1081 | 3.8675 | from the two above |
 | Gain 4: measured closed-loop gain | 3.9934 | 4.1077 | 3.8660 | step |
 | Gain 4: remainder, not run apart | -0.019% | -0.010% | -0.040% | difference |
@@ -305,8 +307,8 @@ The transistors were run for three periods of the same signal with the source CM
 
 | Corner | Gain 2 | Gain 4 |
 |---|---|---|
-| tt | -84.6 to -85.8 dBc | -79.4 to -82.3 dBc |
-| slow_cold | -79.4 to -81.6 dBc | -73.3 to -76.8 dBc |
+| tt | -84.7 to -85.9 dBc | -79.5 to -82.4 dBc |
+| slow_cold | -79.5 to -81.7 dBc | -73.4 to -76.9 dBc |
 | fast_hot | -81.8 to -82.3 dBc | -78.7 to -79.8 dBc |
 
 Gain 4 reads 3 to 6 dB worse, about what its loop gain, lower by 4.4 dB, would give; no run split the
@@ -317,7 +319,11 @@ same corners in gain 2. The model's THD at a fixed source CM is not compared wit
 
 Every block is drawn, and the top cell places them with the signal flowing left to right from the gain
 network at the input pins through the core and the folded cascode to the two output stages, which sit
-mirrored above and below the amplifier's axis with the CMFB between them. The bias is at the left end. P
+mirrored above and below the amplifier's axis with the CMFB between them. Each Cc has its plate contacts
+drawn symmetric about its own centre line: an XOR of the drawn output stage's MIM, Metal5, TopVia1 and
+TopMetal1 shapes around Cc with their mirror image about that line leaves nothing (KLayout, 2026-12-25), so
+the mirrored stage's Cc has the same shapes as the upper one. Only the via stack from the top plate's
+island down to the routing is mirrored with the routing. The bias is at the left end. P
 and N nets run in two Metal5 channels, above and below the axis, on matching track numbers, and each pair
 matches in length to within 3 um. Sizes are those of the drawn cells (signoff's area figures of the run
 above); device area is the sum of W x L of every MOS, rppd and MIM device in the schematic.
@@ -326,13 +332,13 @@ above); device area is the sum of W x L of every MOS, rppd and MIM device in the
 |---|---|---|---|
 | haarfa_gain, gain network | 200.2 x 78.6 um | 15,734 um2 | 5,260 um2 |
 | haarfa_input, adapter and pair | 528.1 x 462.7 um | 244,330 um2 | 30,000 um2 |
-| haarfa_fold, folded cascode | 155.6 x 280.9 um | 43,721 um2 | 9,490 um2 |
-| haarfa_out, one output stage (two placed) | 104.2 x 126.8 um | 13,212 um2 | 4,285 um2 |
+| haarfa_fold, folded cascode | 155.6 x 302.9 um | 47,145 um2 | 12,260 um2 |
+| haarfa_out, one output stage (two placed) | 104.2 x 124.8 um | 13,003 um2 | 4,066 um2 |
 | haarfa_cmfb, output CM loop | 122.7 x 169.7 um | 20,814 um2 | 2,400 um2 |
 | haarfa_bias, bias and decoding | 177.5 x 88.3 um | 15,682 um2 | 610 um2 |
-| haarfa, the whole amplifier | 1236.2 x 517.7 um | 0.640 mm2 | 56,300 um2 |
+| haarfa, the whole amplifier | 1236.2 x 517.7 um | 0.640 mm2 | 58,700 um2 |
 
-The six blocks take 0.367 mm2 between them, and the top cell's box is 0.640 mm2 because every block
+The six blocks take 0.370 mm2 between them, and the top cell's box is 0.640 mm2 because every block
 stands in one row at the core's height. The aim of less than 0.2 mm2 for the whole amplifier is not met:
 the core alone, a sparse first placement in rows, takes 0.244 mm2, 8.1 times its device area. Area binds
 nothing, and the core has not been redrawn denser.

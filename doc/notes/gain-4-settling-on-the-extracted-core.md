@@ -23,3 +23,14 @@ The extra tail current raised the gain-4 crossover by only 10 to 15% (4.6 to 5.5
 Not mended. The circuit stays as landed and settle_g4 is in signoff/pending with its best figure. The way that remains open is a model with the gate pole and the output pole apart, which follows gain 2's late lobes, so that a compensation that settles faster in both gains can be judged against it.
 
 Later, with every block drawn. The rows moved to the merged extraction of all six blocks, and with Rz at 2 kOhm the gain-4 step settled in 237.5 ns at worst (slow_cold, cm 0). The same step on Magic's finger-by-finger netlist read 254.0 ns; the two netlists differ in the drain junction capacitance of the large devices (extracted-fingers-slow-the-benches.md). The nulling resistor then went to 1.75 kOhm for the model's sake (model-settling-on-the-drawn-amplifier.md), which gives 247.2 ns at worst, met with 2.8 ns to spare.
+
+Later still, at the crossings. `make crossings` on commit c6bcb84 read 257.3 ns at ff_hot_high_rhigh, cm 1: after a 5 mV overshoot near 178 ns the error decays with a time constant of about 43 ns, without a further lobe, and crosses the band at 257 ns. Attempts, each run of the step bench in gain 4 at ff_hot_high_rhigh and slow_cold, cm 0 and 1 (signoff sim, the variant written into the merged extraction and the schematic, 8 pF lag capacitor in place, 2026-12-25):
+
+| Nulling resistor and Cc | Gain 4 at ff_hot_high_rhigh, cm 0 / cm 1 | Gain 4 at slow_cold, cm 0 / cm 1 | Other |
+|---|---|---|---|
+| 1.75 kOhm, 4.7 pF (as landed) | 237.8 / 257.3 ns | 247.2 / 215.0 ns | |
+| 2 kOhm, 4.7 pF | 240.6 / 254.3 ns | 237.5 / 214.8 ns | model_settle 22.2% at slow_cold (above) |
+| 1.75 kOhm, 4.1 pF | 266.6 / 224.5 ns | 228.1 / 185.2 ns | pm_dm 49.4 degrees at ss_cold_low_rlow, cm 0 |
+| 2 kOhm, 4.4 pF | 224.1 / 243.9 ns | 234.8 / 203.0 ns | model_settle 6.6% at worst; gain 2 settles in 143.9 to 184.2 ns at the corners; pm_dm 57.4 degrees at the corners and 54.3 at ss_cold_low_rlow |
+
+Fix: 2 kOhm (rppd 2/15 um) with Cc 4.4 pF (54 x 54 um). A smaller Cc raises the crossover, and the larger Rz puts back the phase that it costs, so both gains settle sooner while the step still ends on the lobe that the model's ends on. The figures of the drawn stage are in the README and doc/crossings.md.

@@ -13,3 +13,5 @@ Fix: the nulling resistor of each output stage from 2 to 1.75 kOhm (rppd 2/13.1 
 | 1.5 kOhm | 2.8% (slow_cold) | 223.2 ns | 251.6 ns, missed |
 
 1.75 kOhm leaves gain 4 only 2.8 ns of margin at slow_cold, cm 0, so that row stays thin.
+
+The 2 kOhm resistor came back later with Cc at 4.4 pF instead of 4.7 (gain-4-settling-on-the-extracted-core.md): with the smaller Cc the model and the transistors end on the same lobe again, model_settle reading 6.6% at worst in the model bench at the three corners.
