@@ -34,10 +34,10 @@ The plan
      - loops and step at every corner and cm, every block extracted: pm_dm 57.4 degrees (fast_hot cm 0) and
        settle_ns 184.2 ns (fast_hot cm 1) at worst (signoff run on commit ab182fc). ``make review`` runs bench/gate_pole.sp on the schematic. Its transfer V(GP,GN)/V(SUMP,SUMN)
        read 21.7 MHz at slow_cold with Rsh 2 kOhm; with the string SUMP is tap B and Rsh 0.33 kOhm, so
-       it now reads only the shift resistor's own pole, 119 MHz at slow_cold (132 at tt, 149 at
+       it now reads only the shift resistor's own pole, 96 MHz at slow_cold (118 at tt, 135 at
        fast_hot), while the pole of Rsh + Z is in the model bench's loop fit. At slow_cold the pair has
-       VSG 487 mV, 1.12 mS a side and 555 mV of VSD above VDSAT, the tail 212 mV of VSD, 110 mV above
-       VDSAT (make review of 2026-12-25).
+       VSG 484 mV, 1.06 mS a side and 553 mV of VSD above VDSAT, the tail 212 mV of VSD, 111 mV above
+       VDSAT (make review of 2026-12-25 on commit ab182fc, schematic).
    * - R2
      - One CTL driving sinks and top sources alike puts a net +Ie into each summing node, and at cm 1 the
        top sources fall into triode.

@@ -114,10 +114,9 @@ These are gain 2. The step bench of the same run settled in gain 4 as below, tra
 
 A source-CM step from 0 to VDD and back, 10 ns edges at Vid = 0.1 V, recovered to 0.2 mV of Vod within the
 times below (cm_step bench of the same run). `make review` ran the same bench with steps of a tenth, a
-quarter and half of VDD (2026-12-25, before the blocks other than the core were drawn, with the 2 kOhm
-nulling resistor): 128 to 145 ns, 158 to
-234 ns and 257 to 276 ns over the three corners in gain 2, and 162 to 200 ns, 263 to 297 ns and 296 to
-327 ns in gain 4.
+quarter and half of VDD (2026-12-25, commit ab182fc, every block extracted): 123 to 141 ns, 204 to 229 ns
+and 248 to 268 ns over the three corners in gain 2, and 154 to 190 ns, 250 to 284 ns and 290 to 346 ns in
+gain 4.
 
 | Corner | Gain | Rising edge | Falling edge | Peak Vod error | Output CM excursion |
 |---|---|---|---|---|---|
@@ -167,7 +166,8 @@ error below 0 V (doc/design_review.rst, R24).
 
 The offset rows are the sigma of 30 mismatch samples of the whole amplifier. The drawn core's own row
 simulates the input stage alone (adapter and pair) with the same seeds, and the design review's sinks-only
-run (`make review`, schematic, 2026-12-25, on the landed gain-4 circuit) keeps mismatch on the adapter
+run (`make review`, schematic, 2026-12-25, on the landed gain-4 circuit and again on commit ab182fc, with the
+same sigmas) keeps mismatch on the adapter
 sinks and their resistors only. The rest is what the whole amplifier adds beyond the input stage (folding
 stage, output stages, CM loop, gain-network resistors), taken as the root of the difference of the
 squares. All of it is gain 2.
