@@ -141,9 +141,13 @@ class Row:
         core, x0, y0 = self.core, self.x + 1.6, self.y + 1.6
         core.pcell("cmim", {"w": um(size), "l": um(size)}, x0, y0)
 
+        def places(y):
+            """y, and with symmetric also its mirror about the cap's centre line."""
+            return (y, 2 * y0 + size - y) if symmetric else (y,)
+
         # bottom plate: stack from Metal5 down at the corner outside the MIM
         xb, yb = x0 - 0.3, y0 - 0.3
-        for y in (yb, y0 + size + 0.3) if symmetric else (yb,):
+        for y in places(yb):
             for via, metal in (("v4", "m4"), ("v3", "m3"), ("v2", "m2")):
                 core.via(via, xb, y)
                 core.box(metal, xb - 0.25, y - 0.25, xb + 0.25, y + 0.25)
@@ -151,12 +155,11 @@ class Row:
 
         # top plate: TopMetal1 out to a Metal5 island above the plate (and below it)
         xt, yt = x0 + size / 2, y0 + size + 3.0
-        core.box("tm1", xt - 1.0, y0 + size - 2.0, xt + 1.0, yt + 1.0)
-        for y in (yt, y0 - 3.0) if symmetric else (yt,):
+        for y1, y2 in zip(places(y0 + size - 2.0), places(yt + 1.0)):
+            core.box("tm1", xt - 1.0, y1, xt + 1.0, y2)
+        for y in places(yt):
             core.box("tv1", xt - 0.21, y - 0.21, xt + 0.21, y + 0.21)
             core.box("m5", xt - 1.2, y - 1.2, xt + 1.2, y + 1.2)
-        if symmetric:
-            core.box("tm1", xt - 1.0, y0 - 4.0, xt + 1.0, y0 + 2.0)
         for via, metal in (("v4", "m4"), ("v3", "m3"), ("v2", "m2")):
             core.via(via, xt, yt)
             core.box(metal, xt - 0.25, yt - 0.25, xt + 0.25, yt + 0.25)

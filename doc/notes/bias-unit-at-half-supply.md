@@ -4,7 +4,7 @@ Seen in the bias block's own configuration (signoff run signoff/haarfa_bias.toml
 
 Cause: the reference diode XNREF sits at a VDS equal to its own VGS, 0.21 to 0.34 V, and at 10 uA a 20/4 um device is near weak inversion, where its current rises by 8 to 14% from that VDS to 0.6 V. The cascoded copies that set VBP and VBPC sit at the reference's VDS and are exact. The VBN copies in the other blocks sit wherever their loads put them, by a schematic .op of the amplifier at the three corners (source CM VDD/2, 2026-12-25): XNEB of the adapter at 0.10 to 0.44 V, the CMFB tail XNT at 0.19 to 0.47 V, the load bias XNLB at 0.44 to 0.83 V and the boost threshold XNTU at 0.05 to 0.07 V. No VDS of the reference suits them all, and a reference raised to 0.6 V would need a level shift (a new loop) and leave the first two low.
 
-Attempts, with the 8 pF lag capacitor in place. The unit's figures come from a deck of the bias block's schematic alone at the three corners; the amplifier's from signoff sim of the startup and dc benches at the three corners, with the widths written into the merged extraction and the schematic (2026-12-25):
+Attempts, with the 8 pF lag capacitor in place. The unit's figures come from a deck of the bias block's schematic alone at the three corners; the amplifier's from signoff sim with the widths written into the merged extraction and the schematic (2026-12-25): the dc bench at the three corners for each attempt, the startup bench at cm 0 at the three corners for the first and at slow_cold and fast_hot for the other two, and the loops bench at slow_cold, fast_hot and ss_cold_low_rlow, cm 0, for the third:
 
 | Attempt | VBN unit at VDD/2, tt / slow_cold / fast_hot | What the amplifier did |
 |---|---|---|
