@@ -8,7 +8,7 @@ NETLISTS := $(BLOCKS:%=build/netlists/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := step dc loops startup noise supply cm_step swing mode
 
-.PHONY: all typical test unit layout netlists pictures plots signoff crossings review model-fault clean
+.PHONY: all typical test unit layout netlists pictures plots signoff crossings review model-fault model-cases clean
 
 all: typical
 
@@ -50,6 +50,13 @@ model-fault:
 
 unit:
 	$(PYTHON) -m unittest discover -s tests -p 'test_*.py' -v
+
+# the model's parameters at tt and at ff, 105 C, 1.08 V on half the CM grid, for the model's own tests in
+# tests/cases; remade by hand when the circuit or the parameter file changes
+MODEL_CASES := build/signoff/model-cases
+model-cases: netlists
+	$(SIGNOFF) sim signoff/crossings/haarfa_crossings.toml model --corner tt,ff_hot_low --samples 0 --at grid=2 --out $(MODEL_CASES)
+	for corner in tt ff_hot_low; do cp $(MODEL_CASES)/spec/model/$${corner}_grid_*/haarfa_params.txt tests/cases/model_$$corner.txt; done
 
 # the drawn blocks and the top cell, from their klayout.db scripts
 layout: $(LAYOUTS) build/spice/haarfa.spice

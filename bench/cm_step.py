@@ -6,7 +6,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-import model_measure as measure  # noqa: E402
+import measure  # noqa: E402
 
 # edges at their 50% points, each with the end of its plateau, in seconds
 EDGES = {"rise": (20.005e-6, 24e-6), "fall": (24.005e-6, 28e-6)}

@@ -1,6 +1,6 @@
 HAARFA model block run, static transfer over source common mode and differential input
 .include ../spice/haarfa.spice
-.param vdd=1.2 g4=0
+.param vdd=1.2 g4=0 cm_step=0.025
 
 * supply, bias, power-down and gain select
 VDD vdd 0 {vdd}
@@ -22,6 +22,12 @@ XDUT vdd 0 inp inn outp outn ibias pd g4 haarfa
 COP outp 0 2p
 CON outn 0 2p
 
+* sweeps in the control section: the CM grid, and a differential input scaled to the gain
+.csparam cm_grid={cm_step}
+.csparam vid_half={0.1/(1+g4)}
+.csparam vid_span={0.35/(1+g4)}
+.csparam vid_pitch={0.005/(1+g4)}
+
 * same starting point, shunt and iteration limits as the dc bench
 .option rshunt=1e11 itl1=500 itl2=200
 .nodeset v(outp)={vdd/2} v(outn)={vdd/2} v(xdut.o1p)=0.5 v(xdut.o1n)=0.5 v(xdut.d1p)=0.22 v(xdut.d1n)=0.22 v(xdut.cmc)=0.3 v(xdut.xfold.cms)=0.3 v(xdut.gp)=0.38 v(xdut.gn)=0.38 v(xdut.ctl)=0.25
@@ -36,17 +42,17 @@ save v(outp) v(outn) v(sp) v(sn) v(x) v(xdut.gp) v(xdut.gn) v(xdut.bp) v(xdut.bn
 alter vx dc=-0.25
 op
 
-* common mode from a quarter of VDD below the rail to a quarter above, at Vid 0, +0.2 V and -0.2 V
+* common mode from a quarter of VDD below the rail to a quarter above, at Vid 0 and +-0.4 V over the gain
 alter vdp dc=0
-dc vx -0.25 1.25 0.025
-alter vdp dc=0.1
-dc vx -0.25 1.25 0.025
-alter vdp dc=-0.1
-dc vx -0.25 1.25 0.025
+dc vx -0.25 1.25 $&cm_grid
+alter vdp dc=$&vid_half
+dc vx -0.25 1.25 $&cm_grid
+alter vdp dc=-$&vid_half
+dc vx -0.25 1.25 $&cm_grid
 
 * differential input at mid common mode, past the output swing
 alter vx dc=0.5
-dc vdp -0.35 0.35 0.005
+dc vdp -$&vid_span $&vid_span $&vid_pitch
 
 * common-mode tables
 setplot dc1

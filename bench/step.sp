@@ -22,6 +22,11 @@ XDUT vdd 0 inp inn outp outn ibias pd g4 haarfa
 COP outp 0 2p
 CON outn 0 2p
 
+* same starting point and shunt as the dc bench; without them the operating point at tt, cm 0 fell back to
+* source stepping, which took four minutes and reached the same point
+.option rshunt=1e11
+.nodeset v(outp)={vdd/2} v(outn)={vdd/2} v(xdut.o1p)=0.5 v(xdut.o1n)=0.5 v(xdut.d1p)=0.22 v(xdut.d1n)=0.22 v(xdut.cmc)=0.3 v(xdut.xfold.cms)=0.3 v(xdut.gp)=0.38 v(xdut.gn)=0.38 v(xdut.ctl)=0.25
+
 .control
 * where the operating point fails to converge, fall back to a 40 us power-up from a supply step; the
 * default pseudo-transient stopped inside the CM loop's 7 us precharge and left the outputs 0.14 V low

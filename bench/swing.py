@@ -6,7 +6,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-import model_measure as measure  # noqa: E402
+import measure  # noqa: E402
 
 START, PERIOD, PERIODS = 100e-6, 100e-6, 2
 

@@ -41,17 +41,20 @@ def save(fig, name):
 
 
 def step_response():
-    fig, ax = figure()
-    for corner, color in zip(CORNERS, ("C0", "C1", "C2")):
-        times, (vod,) = table(RUNS / f"step/{corner}_cm_0.5/step.txt")
-        ax.plot(1e9 * (times - 2.001e-6), vod, color=color, label=f"{corner}, transistors")
-        model = np.loadtxt(RUNS / f"model/{corner}/model_step_cm0.5.txt", ndmin=2)
-        ax.plot(model[:, 0] - 2001.0, model[:, 1], color=color, linestyle="--", label=f"{corner}, model")
-    ax.set_xlim(-20, 300)
-    ax.set_xlabel("time after the input edge (ns)")
-    ax.set_ylabel("OUTP - OUTN (V)")
-    ax.set_title("0.8 Vppd output step, source CM VDD/2")
-    ax.legend(fontsize=7, ncol=2)
+    fig, axes = plt.subplots(1, 2, figsize=(6.4, 3.2), dpi=100, sharey=True)
+    for ax, gain, run, suffix in ((axes[0], 2, "cm_0.5", ""), (axes[1], 4, "cm_0.5_g4_1", "_g4")):
+        for corner, color in zip(CORNERS, ("C0", "C1", "C2")):
+            times, (vod,) = table(RUNS / f"step/{corner}_{run}/step.txt")
+            ax.plot(1e9 * (times - 2.001e-6), vod, color=color, label=f"{corner}, transistors")
+            model = np.loadtxt(RUNS / f"model/{corner}/model_step_cm05{suffix}.txt", ndmin=2)
+            ax.plot(model[:, 0] - 2001.0, model[:, 1], color=color, linestyle="--", label=f"{corner}, model")
+        ax.set_xlim(-20, 300)
+        ax.set_xlabel("time after the input edge (ns)")
+        ax.set_title(f"gain {gain}", fontsize=9)
+        ax.grid(True, alpha=0.3)
+    axes[0].set_ylabel("OUTP - OUTN (V)")
+    axes[0].legend(fontsize=6, ncol=1)
+    fig.suptitle("0.8 Vppd output step, source CM VDD/2", fontsize=10)
     save(fig, "step_response.png")
 
 

@@ -8,7 +8,7 @@ from benchrun import BenchFailed, ROOT, run
 
 sys.path.insert(0, str(ROOT / "bench"))
 import cm_step  # noqa: E402
-import model_measure as measure  # noqa: E402
+import measure  # noqa: E402
 
 VDD = 1.2
 

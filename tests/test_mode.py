@@ -8,7 +8,7 @@ from benchrun import ROOT, run
 
 sys.path.insert(0, str(ROOT / "bench"))
 import mode  # noqa: E402
-import model_measure as measure  # noqa: E402
+import measure  # noqa: E402
 
 
 def standin_figures(params):

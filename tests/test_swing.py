@@ -7,7 +7,7 @@ from pathlib import Path
 from benchrun import BenchFailed, ROOT, run
 
 sys.path.insert(0, str(ROOT / "bench"))
-import model_measure as measure  # noqa: E402
+import measure  # noqa: E402
 import swing  # noqa: E402
 
 AMPLITUDE = 0.8

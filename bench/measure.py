@@ -1,4 +1,4 @@
-"""Measurements of the model, cm_step and swing benches: records, settling time, THD, the loop-gain fit and crossovers."""
+"""Measurements of the benches' records: reading them, settling time and THD."""
 
 import cmath
 import math
@@ -79,66 +79,3 @@ def thd_dbc(samples, periods, highest=10):
         raise MeasureError("the record has no fundamental")
     rest = sum(abs(harmonic(samples, periods, k)) ** 2 for k in range(2, highest + 1))
     return 10 * math.log10(max(rest, 1e-30) / fundamental)
-
-
-# loop gain
-
-def crossover(freqs, gains):
-    """First frequency where |T| falls through 1, interpolated on log axes."""
-    for k in range(1, len(freqs)):
-        a, b = abs(gains[k - 1]), abs(gains[k])
-        if a >= 1 > b:
-            x = math.log(a) / (math.log(a) - math.log(b))
-            return math.exp(math.log(freqs[k - 1]) + x * (math.log(freqs[k]) - math.log(freqs[k - 1])))
-    raise MeasureError("the loop gain never falls through unity")
-
-
-def solve(matrix, vector):
-    """Gaussian elimination with partial pivoting."""
-    n = len(vector)
-    rows = [list(matrix[k]) + [vector[k]] for k in range(n)]
-    for col in range(n):
-        pivot = max(range(col, n), key=lambda r: abs(rows[r][col]))
-        if abs(rows[pivot][col]) < 1e-300:
-            raise MeasureError("singular fit")
-        rows[col], rows[pivot] = rows[pivot], rows[col]
-        for r in range(col + 1, n):
-            factor = rows[r][col] / rows[col][col]
-            rows[r] = [x - factor * y for x, y in zip(rows[r], rows[col])]
-    out = [0.0] * n
-    for r in reversed(range(n)):
-        out[r] = (rows[r][n] - sum(rows[r][c] * out[c] for c in range(r + 1, n))) / rows[r][r]
-    return out
-
-
-def fit_two_poles_one_zero(freqs, gains, top, iterations=12):
-    """T(s) = T0 (1 + s/z) / ((1 + s/p1)(1 + s/p2)) fitted below `top` by Sanathanan-Koerner iteration.
-    Frequencies in Hz; z is negative for a zero in the right half-plane."""
-    scale = 1e6
-    points = [(1j * f / scale, g) for f, g in zip(freqs, gains) if f <= top]
-    if len(points) < 8:
-        raise MeasureError("too few points below the fit's top frequency")
-    weights = [1.0] * len(points)
-    for _ in range(iterations):
-        # T (1 + a1 s + a2 s^2) = b0 + b1 s, linear in a1 a2 b0 b1
-        normal = [[0.0] * 4 for _ in range(4)]
-        right = [0.0] * 4
-        for (s, t), w in zip(points, weights):
-            row = [t * s / w, t * s * s / w, -1 / w, -s / w]
-            target = -t / w
-            for part in (lambda x: x.real, lambda x: x.imag):
-                r = [part(x) for x in row]
-                y = part(target)
-                for i in range(4):
-                    right[i] += r[i] * y
-                    for j in range(4):
-                        normal[i][j] += r[i] * r[j]
-        a1, a2, b0, b1 = solve(normal, right)
-        weights = [abs(1 + a1 * s + a2 * s * s) * abs(t) for s, t in points]
-    roots = [(-a1 + sign * cmath.sqrt(a1 * a1 - 4 * a2)) / (2 * a2) for sign in (1, -1)]
-    if any(abs(r.imag) > 1e-6 * abs(r) for r in roots):
-        raise MeasureError("the fit found complex poles")
-    if b1 == 0:
-        raise MeasureError("the fit found no zero")
-    p1, p2 = sorted(abs(r.real) * scale for r in roots)
-    return {"t0": b0, "p1_hz": p1, "p2_hz": p2, "z_hz": b0 / b1 * scale}
