@@ -3,14 +3,15 @@ Design review
 
 The plan was reviewed before any circuit existed, again after the first cut had been measured, once more
 when the output CM loop and the power-down switches were rebuilt, and again for the repair of source-CM
-steps, and for a gain-4 compensation change that was then not built. Each review worked concrete cases
+steps, for a gain-4 compensation change that was then not built, and with the drawn amplifier for the
+model, the integrator's views and the floorplan. Each review worked concrete cases
 through the plan by hand. The tables keep each fault that was shown, how the design answers it, and the
 bench or run that covers it. In the first four sections the figures come
 from the CI run that landed the change each section describes, before the second gain setting was added
 (``signoff run signoff/haarfa.toml``, the input stage extracted from its layout with capacitance only, the
-other blocks from their schematics). The last two sections, on the second gain setting, take theirs from
-the CI run that each names and from ``make crossings`` of the same circuit; where a later change moved a
-figure, the row says so and names its run.
+other blocks from their schematics). The later sections, on the second gain setting and on the model, take
+theirs from the CI run that each names and from ``make crossings`` of the same circuit; where a later change
+moved a figure, the row says so and names its run.
 
 The plan
 --------
@@ -476,3 +477,94 @@ requirements and the changed plan, and who worked it by hand. The change was not
 Checked and found sound by the same reviewer: Rz at the normal corners, the off switch in gain 4, its
 capacitance, charge injection at a G4 edge, the states in between while G4 toggles, the DC rows, noise,
 THD at 10 kHz, power-down, and the feedback factors and crossover ratio.
+
+The model in both gains and its speed
+-------------------------------------
+
+The plan for the model (R31 to R48 of the plan's own list) was reviewed with the drawn amplifier, before the
+model was rebuilt. The rows below are the ones that the model in both gains, its exact stepping and its
+speed answer, with the runs that cover each: the fresh-clone CI run named in README.md (commit f893d3b,
+2026-12-26, every block extracted) and the model's own tests of the same commit. R32, R33, R36 to R39,
+R43 to R47, R49 and R50 belong to the source-CM and THD comparisons, the integrator's views and the
+floorplan, which are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - R31
+     - The swapped-inputs fault exchanged only the error amplifier's four main gates and left the boost's
+       sense units alone; function_tt caught it by 0.004 V/V for a reason nobody traced.
+     - serious for verification
+     - The patch swaps every input, the boost's sense units included (XPA5, the one VREF-side unit, onto
+       GP). The faulty adapter loop feeds back with the wrong sign and has two latched states; the step
+       bench's operating point had landed in the low one, where the triode sinks cut the differential loop
+       gain to about 140 and the gain came out 0.7% low (doc/notes/adapter-inputs-swapped-fault.md). The
+       fault is aimed at pm_adapter, which reads the inverted loop.
+     - signoff's fault stage: pm_adapter -93.0 to -116.8 degrees at tt and fast_hot against at least 50,
+       and no crossover at slow_cold, where the operating point latched. The README's fault table gives
+       each fault's figure beside its limit.
+   * - R34
+     - The model's description stood between the README's block diagram and its results.
+     - minor
+     - The README opens with what the IP is, its block diagram and its results, then the design, the
+       layout and the model.
+     - Read.
+   * - R35
+     - At the plan's long step, holding the tanh and the output table over a step adds about half a step of
+       loop delay, and the ratio compared the model's record with the transistors' settling step.
+     - serious
+     - The tanh and the output table are linearised at each step, their slopes enter the loop's 2 x 2
+       matrix and their residue its forcing, and the input is a ramp over the step; the step is exact for
+       the linearised loop. Parameters are looked up again only when the source CM moves by an eighth of
+       the grid. The long records run under Verilator at 100 ns steps. The ratio is taken on one record,
+       the swing bench's, run both ways in the same bench run.
+     - The model's known-answer test: a 0.8 V step of a linear loop within 1 uV of the closed form at 0.2 ns
+       steps, and a 10 kHz sine within 10 uV at 100 ns steps. The model bench: speed ratio 7007 at tt.
+   * - R40
+     - A run at h against h/4 cannot see the CM grid, the interpolation of three loop fits or the table
+       resolution.
+     - minor
+     - The model's tests run the block runs' parameters of tt and of ff, 105 C, 1.08 V on half the CM grid
+       (five loop points, 121 CM points, from ``make model-cases``) against every other point of the same,
+       with steps at cm 0.25 and 0.75 that the coarse grid interpolates, beside the known-answer test.
+     - tests/test_model.py: the half grid moved settling by 0.93% at most (ff_hot_low, gain 4, cm 0.25)
+       and THD by 0.02 dB, against 1%.
+   * - R41
+     - The CI run took 32 minutes on 8 cores before the model gained its second gain, its transistor
+       records and Verilator builds, and a 2-core machine has a quarter of the cores.
+     - serious
+     - Beyond the steps that it is held to, the model bench runs one transistor record, the swing record
+       for the speed, at tt alone. The step deck starts from the dc bench's nodeset: at tt, cm 0 its
+       operating point had fallen back to source stepping, four minutes a run, in the step bench, the model
+       bench and two faults. The swapped-inputs fault reruns the loops bench, not the step bench.
+     - ``.ci/run`` in a fresh clone with an empty HOME: 18.5 minutes on 8 cores (102.5 CPU-minutes); the
+       spec stage of haarfa.toml took 731 s and its faults 91 s, against the 1109 and 535 s that the plan's
+       R41 quotes.
+   * - R42
+     - A speed row that divides wall times of a 0.15 s run fails at random on a shared machine.
+     - serious
+     - Each simulator's time is its child process's CPU seconds per simulated ms, the build left out; the
+       model's is taken on 1000 periods of the same stimulus. The row model_speed is a stretch row and
+       gates nothing; the aim is 10,000.
+     - Model bench at tt: transistors 45.1 s per ms, model 6.4 ms per ms, ratio 7007 in the CI run above
+       (9615 on an idle machine). A unit test holds the CPU reading to a busy and an idle child.
+   * - R48
+     - The slopes of the tanh and of the output table follow the state, so no transition matrix computed
+       once per grid point and step size can hold them.
+     - minor
+     - The 2 x 2 transition matrix and its integrals are computed in closed form at every step from the
+       present slopes, and a step is split where the tanh's argument or the table position would move
+       too far within it.
+     - tests/test_model.py: settling at 0.2 against 0.05 ns and THD at 100 against 25 ns, on tt and on
+       ff_hot_low, moved no settling time by more than 0.2% and no THD by more than 0.004 dB.
+
+One change goes beyond the plan: the model adds the closed loop's direct transmission at its outputs,
+fitted from a closed-loop AC block run, because the loop-gain fit alone left the model's gain-4 step ending
+one lobe early at tt and fast_hot (17.4% and 18.1% against the 15% row). It changes the model, not the
+circuit, and was not reviewed separately (doc/notes/model-gain-4-step-and-the-direct-term.md).

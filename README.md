@@ -26,6 +26,149 @@ equal on both sides (dc bench of the run below, extracted amplifier).
  bias: IBIAS 10 uA, PD, and G4 decoded into SEL2 and SEL4
 ```
 
+## Results
+
+The figures below come from `signoff run` (signoff 1.6c) of every configuration in signoff/ in a fresh
+clone of commit f893d3b on 2026-12-26, the runs that `.ci/run` makes through `make test`.
+signoff/haarfa.toml met all 50 of its rows and caught its three planted faults. Every row simulates each of
+the six blocks from its extracted layout (capacitance only, the fingers of each device merged by
+layout/merge.py), with the wires between the blocks estimated from the top layout. The corners are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, rppd and MIM high) and fast_hot
+(ff, 1.32 V, 105 C, rppd and MIM low), and cm is the source common mode as a fraction of VDD. Offset and
+CMRR are 30 fixed-seed mismatch samples at tt.
+
+| Parameter | Limit | Gain 2, worst | Gain 4, worst |
+|---|---|---|---|
+| Closed-loop gain at tt, 1 kOhm sources included | 1.99 to 2.01, 3.98 to 4.02 V/V | 1.9977 | 3.9934 |
+| Closed-loop gain at every corner | 1.9 to 2.1, 3.8 to 4.2 V/V | 1.9585 to 2.0320 | 3.8656 to 4.1081 |
+| 0.1% settling of a 0.8 Vppd output step | at most 250 ns | 184.2 ns | 234.8 ns |
+| Offset sigma at source CM 0, VDD/2, VDD | at most 2, 2, 3.5 mV | 0.76, 0.71, 0.74 mV | 0.73, 0.66, 0.74 mV |
+| DC CMRR over source CM 0 to VDD, worst sample | at least 48 dB | 56.5 dB | 53.9 dB |
+| Gain change over source CM 0 to VDD | at most 0.3% | 0.017% | 0.019% |
+| Phase margin, differential loop | at least 50 deg | 57.4 deg | 64.0 deg |
+| Phase margin, adapter loop | at least 50 deg | 63.3 deg | 59.4 deg |
+| Phase margin, output CM loop | at least 50 deg (own bound 55) | 64.4 deg | 64.5 deg |
+| Start-up after power-down | working | working | working |
+| Input noise at 100 kHz, source CM VDD, tt | at most 60 nV/rtHz | 46.6 nV/rtHz | 44.9 nV/rtHz |
+| Supply current at tt | at most 2 mA | 0.98 mA | 1.00 mA |
+| Supply current with PD high | at most 1 uA | 0.87 uA | 0.87 uA |
+| Current into either input pin with PD high | at most 1 uA | 0.82 uA | 0.82 uA |
+| Output CM against VDD/2 over the source-CM sweep | at most 10 mV | 3.4 mV | 3.4 mV |
+| Sink VDS - VDSAT at source CM 0 and VDD | at least 30 mV | 207, 38.8 mV | 207, 40.3 mV |
+| Least sink current at source CM 0 | at least 20 uA | 27.0 uA | 28.5 uA |
+| Recovery after a source-CM step of VDD | at most 1000 ns | 411 ns | 458 ns |
+| THD, 1.6 Vppd at 10 kHz, source CM held, transistors | at most -70 dBc | -79.5 dBc | -73.4 dBc |
+| Settling after a G4 edge into this gain, Vid 0.1 V | at most 1000 ns | 199.3 ns | 233.7 ns |
+| Model against transistors, 0.1% settling | at most 15% | 5.3% | 2.4% |
+| THD, source CM swept rail to rail, model (stretch for gain 2) | at most -70 dBc | -81.4 dBc | -75.9 dBc (printed, no row) |
+| Model speed on the full-swing record, CPU time against the transistors' (stretch) | at least 1000 times | 7007 times at tt | |
+
+The rows from the power-down currents on, the 55-degree bound of the CM loop, every gain-4 row and the
+model's speed are the project's own. The full table that signoff printed:
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Closed-loop differential gain at typical, 1 kOhm sources included | at least 1.99, at most 2.01 | 1.9977 | V/V | tt cm=1 | 1.9977 | 1.9979 | met |
+| Closed-loop differential gain at every corner, 1 kOhm sources included | at least 1.9, at most 2.1 | 1.9585 | V/V | fast_hot cm=1 | 1.9585 | 2.032 | met |
+| 0.1% settling of a 0.8 Vppd output step | at most 250 | 184.17 | ns | fast_hot cm=1 | 143.9 | 184.17 | met |
+| Input offset sigma, source common mode 0 V | at most 2 | 0.76251 | mV | tt, sigma of 30 samples | 0.76251 | 0.76251 | met |
+| Input offset sigma, source common mode VDD/2 | at most 2 | 0.71116 | mV | tt, sigma of 30 samples | 0.71116 | 0.71116 | met |
+| Input offset sigma, source common mode VDD | at most 3.5 | 0.73701 | mV | tt, sigma of 30 samples | 0.73701 | 0.73701 | met |
+| Input offset sigma at VDD/2, stretch | at most 1 | 0.71116 | mV | tt, sigma of 30 samples | 0.71116 | 0.71116 | met (stretch) |
+| DC CMRR, source common mode 0 V to VDD, each of 30 samples | at least 48 | 56.541 | dB | tt sample 11 | 56.541 | 92.159 | met |
+| Closed-loop gain change, peak to peak, source common mode 0 V to VDD | at most 0.3 | 0.016519 | % | slow_cold | 0.0089389 | 0.016519 | met |
+| Phase margin of the differential loop | at least 50 | 57.425 | deg | fast_hot cm=0 | 57.425 | 67.202 | met |
+| Phase margin of the input common-mode adapter loop, 1 kOhm sources | at least 50 | 63.293 | deg | slow_cold cm=0.5 | 63.293 | 88.746 | met |
+| Phase margin of the output common-mode loop | at least 50 | 64.373 | deg | slow_cold cm=0 | 64.373 | 66.877 | met |
+| Working point reached after power-down is released, no stuck state | at least 1 | 1 |  | tt cm=0 | 1 | 1 | met |
+| Input noise at 100 kHz, source common mode VDD, 1 kOhm sources included | at most 60 | 46.556 | nV/rtHz | tt cm=1 | 46.556 | 46.556 | met |
+| Supply current at 1.2 V, 27 C, source common mode VDD | at most 2 | 0.98416 | mA | tt cm=1 | 0.98416 | 0.98416 | met |
+| Model against transistors, 0.1% settling time | at most 15 | 5.2632 | % | slow_cold | 0.62692 | 5.2632 | met |
+| THD, 1.6 Vppd at 10 kHz, source common mode swept rail to rail, model | at most -70 | -81.371 | dBc | slow_cold | -85.691 | -81.371 | met (stretch) |
+| Supply current with PD high | at most 1 | 0.87118 | uA | fast_hot cm=0 | 0.00012309 | 0.87118 | met |
+| Current into either input pin with PD high | at most 1 | 0.82366 | uA | fast_hot cm=1 | 1.4752e-05 | 0.82366 | met |
+| Output common mode against VDD/2, worst over the source common-mode sweep | at most 10 | 3.4317 | mV | slow_cold | 1.7558 | 3.4317 | met |
+| VDS - VDSAT of the adapter sinks, source common mode 0 V | at least 30 | 206.9 | mV | fast_hot | 206.9 | 267.88 | met |
+| VDS - VDSAT of the adapter sinks, source common mode VDD | at least 30 | 38.751 | mV | fast_hot | 38.751 | 122.69 | met |
+| Least adapter sink current, source common mode 0 V | at least 20 | 27.027 | uA | slow_cold | 27.027 | 50.571 | met |
+| Recovery to 0.2 mV of Vod after a source-CM step of VDD in 10 ns, the worse edge | at most 1000 | 411.4 | ns | fast_hot | 309.55 | 411.4 | met |
+| THD, 1.6 Vppd at 10 kHz, source common mode held fixed, transistors | at most -70 | -79.494 | dBc | slow_cold cm=1 | -85.899 | -79.494 | met |
+| Phase margin of the output common-mode loop, the design's own bound | at least 55 | 64.373 | deg | slow_cold cm=0 | 64.373 | 66.877 | met |
+| Closed-loop differential gain at typical in gain 4, 1 kOhm sources included | at least 3.98, at most 4.02 | 3.9934 | V/V | tt cm=0.5 g4=1 | 3.9934 | 3.9935 | met |
+| Closed-loop differential gain at every corner in gain 4, 1 kOhm sources included | at least 3.8, at most 4.2 | 3.8656 | V/V | fast_hot cm=0 g4=1 | 3.8656 | 4.1081 | met |
+| 0.1% settling of a 0.8 Vppd output step in gain 4 | at most 250 | 234.79 | ns | slow_cold cm=0 g4=1 | 186.57 | 234.79 | met |
+| Input offset sigma in gain 4, source common mode 0 V | at most 2 | 0.72701 | mV | tt g4=1, sigma of 30 samples | 0.72701 | 0.72701 | met |
+| Input offset sigma in gain 4, source common mode VDD/2 | at most 2 | 0.65994 | mV | tt g4=1, sigma of 30 samples | 0.65994 | 0.65994 | met |
+| Input offset sigma in gain 4, source common mode VDD | at most 3.5 | 0.73594 | mV | tt g4=1, sigma of 30 samples | 0.73594 | 0.73594 | met |
+| DC CMRR in gain 4, source common mode 0 V to VDD, each of 30 samples | at least 48 | 53.887 | dB | tt g4=1 sample 11 | 53.887 | 90.686 | met |
+| Closed-loop gain change in gain 4, peak to peak, source common mode 0 V to VDD | at most 0.3 | 0.019451 | % | slow_cold g4=1 | 0.0027611 | 0.019451 | met |
+| Phase margin of the differential loop in gain 4 | at least 50 | 64.036 | deg | fast_hot cm=0 g4=1 | 64.036 | 70.974 | met |
+| Phase margin of the input common-mode adapter loop in gain 4, 1 kOhm sources | at least 50 | 59.384 | deg | slow_cold cm=0.5 g4=1 | 59.384 | 85.071 | met |
+| Phase margin of the output common-mode loop in gain 4 | at least 50 | 64.451 | deg | slow_cold cm=0 g4=1 | 64.451 | 66.333 | met |
+| Phase margin of the output common-mode loop in gain 4, the design's own bound | at least 55 | 64.451 | deg | slow_cold cm=0 g4=1 | 64.451 | 66.333 | met |
+| Working point reached after power-down is released in gain 4, no stuck state | at least 1 | 1 |  | tt cm=0 g4=1 | 1 | 1 | met |
+| Input noise at 100 kHz in gain 4, source common mode VDD, 1 kOhm sources included | at most 60 | 44.851 | nV/rtHz | tt cm=1 g4=1 | 44.851 | 44.851 | met |
+| Supply current in gain 4 at 1.2 V, 27 C, source common mode VDD | at most 2 | 1.0036 | mA | tt cm=1 g4=1 | 1.0036 | 1.0036 | met |
+| Supply current with PD high and G4 high | at most 1 | 0.86657 | uA | fast_hot cm=0 g4=1 | 0.00012347 | 0.86657 | met |
+| Current into either input pin with PD high and G4 high | at most 1 | 0.82452 | uA | fast_hot cm=1 g4=1 | 8.7039e-05 | 0.82452 | met |
+| Output common mode against VDD/2 in gain 4, worst over the source common-mode sweep | at most 10 | 3.4369 | mV | slow_cold g4=1 | 1.7638 | 3.4369 | met |
+| VDS - VDSAT of the adapter sinks in gain 4, source common mode 0 V | at least 30 | 207.32 | mV | fast_hot g4=1 | 207.32 | 266.69 | met |
+| VDS - VDSAT of the adapter sinks in gain 4, source common mode VDD | at least 30 | 40.293 | mV | fast_hot g4=1 | 40.293 | 120.22 | met |
+| Least adapter sink current in gain 4, source common mode 0 V | at least 20 | 28.526 | uA | slow_cold g4=1 | 28.526 | 47.899 | met |
+| Recovery to 0.2 mV of Vod in gain 4 after a source-CM step of VDD in 10 ns, the worse edge | at most 1000 | 458.09 | ns | fast_hot g4=1 | 384.18 | 458.09 | met |
+| THD in gain 4, 1.6 Vppd at 10 kHz, source common mode held fixed, transistors | at most -70 | -73.385 | dBc | slow_cold cm=1 g4=1 | -82.392 | -73.385 | met |
+| Model against transistors in gain 4, 0.1% settling time | at most 15 | 2.4236 | % | slow_cold | 0.69352 | 2.4236 | met |
+| Settling to 0.1% of the new Vod after G4 rises or falls, Vid 0.1 V, the worse edge | at most 1000 | 233.75 | ns | tt cm=0 | 159.05 | 233.75 | met |
+| Gain and output CM right before and after each G4 edge, no stuck state | at least 1 | 1 |  | tt cm=0 | 1 | 1 | met |
+| Model against transistors, CPU time per simulated ms of the fixed-CM full-swing record, as a ratio | at least 1000 | 7007.4 |  | tt | 7007.4 | 7007.4 | met (stretch) |
+
+signoff/pending holds two rows. One is the project's own item at the corner crossings, which no
+configuration of CI runs (doc/crossings.md, `make crossings` on the same commit): the full-swing THD at the
+two hot crossings with a 1.08 V supply. Gain 4's settling at ff_hot_high_rhigh (243.9 ns) and the
+design's own 55-degree bound on the output CM loop at ss_cold_low_rlow (59.1 degrees) are met there since
+the nulling resistor went to 2 kOhm with Cc at 4.4 pF and the CM loop's lag capacitor to 8 pF
+(doc/notes/gain-4-settling-on-the-extracted-core.md, doc/notes/cm-loop-margin-at-the-cold-low-crossing.md).
+The bias block's own row is missed: a 20/4 um NMOS unit on VBN runs 8 to 14% high with its drain at VDD/2,
+against the 7% that the row allows it, because the weak-inversion reference diode sits at only 0.21 to
+0.34 V of VDS. Three attempts are recorded in doc/notes/bias-unit-at-half-supply.md: each one that met the
+row moved the VBN copies of the other blocks, which sit at 0.05 to 0.83 V of VDS, far enough to cost
+start-up or most of the output CM error's margin, so none was kept and the row stays open with the drawn
+figures.
+
+The stretch offset row at VDD/2 reads 0.72 mV. A sigma from 30 samples carries about 13% of statistical
+uncertainty, and every change of the netlist deals the fixed seeds to the devices afresh.
+
+Each drawn block has its own configuration with DRC, LVS and one row on the block alone, and the top cell
+has one with its DRC, its LVS and the typical gain row on the whole amplifier extracted flat by Magic. All
+of them passed DRC with no error and matched in LVS in the same runs:
+
+| Configuration | Size | Row on the block alone | Limit | Worst | Range over the corners | Verdict |
+|---|---|---|---|---|---|---|
+| haarfa_gain | 200.2 x 78.6 um | Rf / (Rin + Rx) of each side, wire resistance extracted too | 2.49375 to 2.50625 | 2.4965 (fast_hot) | 2.4965 to 2.4973 | PASS |
+| haarfa_input | 528.1 x 462.7 um | offset sigma of the input stage alone at the source | at most 1.41 mV | 0.77 mV (tt, cm 0.5) | 0.64 to 0.77 mV (tt, cm 0 and 0.5) | PASS |
+| haarfa_fold | 155.6 x 302.9 um | differential transimpedance at O1 | at least 250 kOhm | 609 kOhm (fast_hot) | 609 to 779 kOhm | PASS |
+| haarfa_out | 104.2 x 124.8 um | DC gain of one stage at OUT = VDD/2 | at least 6 V/V | 8.48 V/V (fast_hot) | 8.48 to 10.364 V/V | PASS |
+| haarfa_cmfb | 122.7 x 169.7 um | output CM shift that undoes a 0.4 V a side swing, sigma of 30 samples | at most 0.96 mV | 0.407 mV (slow_cold) | 0.407 mV at each corner | PASS |
+| haarfa_bias | 177.5 x 88.3 um | one 10 uA unit on VBP and on VBN, drain at VDD/2 | 9.3 to 10.7 uA | 11.43 uA (fast_hot, VBN) | 9.92 to 11.43 uA | OPEN |
+| haarfa_top | 1236.2 x 517.7 um | closed-loop gain at tt, the whole amplifier extracted flat | 1.99 to 2.01 V/V | 1.9977 (cm 1) | 1.9977 to 1.9979 | PASS |
+
+The cm_step bench of the same run printed these recoveries, the peak differential error and the output CM
+excursion:
+
+| Corner | Gain | Rising edge | Falling edge | Peak Vod error | Output CM excursion |
+|---|---|---|---|---|---|
+| tt | 2 | 305 ns | 351 ns | 4.1 mV | 35 mV |
+| slow_cold | 2 | 272 ns | 310 ns | 2.9 mV | 48 mV |
+| fast_hot | 2 | 360 ns | 411 ns | 4.2 mV | 44 mV |
+| tt | 4 | 345 ns | 384 ns | 4.8 mV | 43 mV |
+| slow_cold | 4 | 305 ns | 400 ns | 3.8 mV | 55 mV |
+| fast_hot | 4 | 414 ns | 458 ns | 5.5 mV | 48 mV |
+
+The six corner crossings, in both gains, are in doc/crossings.md, from `make crossings`. doc/datasheet.md
+sets these figures out per parameter, with the model's parameters, the error budget of offset, CMRR and
+gain, the input-pin current, the power-down currents and the area.
+
+## Design
+
 The gain network is one string a side, source to output: Rin, tap A, Rx, tap B, Rf. The shift resistors
 carry only common-mode current, so whichever tap they hang from is the differential virtual ground. With
 G4 low, S2 conducts, B is the virtual ground and the gain is Rf / (Rs + Rin + Rx) = 2. With G4 high, S4
@@ -103,200 +246,117 @@ devices, as doc/notes/extracted-fingers-slow-the-benches.md sets out.
 
 ## Model
 
-model/haarfa.sv is a real-number SystemVerilog model of the whole amplifier, from the bridge's source
-voltages behind 1 kOhm to the two outputs. Its differential path is the gain network, the pair-gate pole,
-the pair's tanh, a Miller integrator whose leak carries the output stage's swing, and the Miller zero. The
-adapter holds the gate common mode with its own loop bandwidth over the source-CM range that the block runs
-find, and the output CM loop holds the outputs near VDD/2. The command bench `model` (bench/model.py) makes
-its parameters at each corner from four block runs of the circuit that signoff hands it:
+model/haarfa_model.sv is a real-number SystemVerilog model of the whole amplifier in both gains, from the
+bridge's source voltages behind 1 kOhm to the two outputs, with PD and G4 as inputs. Its differential path
+is the gain network, the pair-gate pole, the pair's tanh, a Miller integrator whose leak carries the output
+stage's swing, the Miller zero, and the network's direct transmission to the outputs. The adapter holds the
+gate common mode with its own loop bandwidth over the source-CM range that the block runs find, and the
+output CM loop holds the outputs near VDD/2.
+
+The loop is stepped exactly. At each step the tanh and the output-stage table are replaced by their
+tangents at the present state, so that their slopes enter the loop's 2 x 2 matrix and their residue its
+forcing, and the input is taken as a ramp over the step. The transition matrix and its integrals then
+follow in closed form from Cayley-Hamilton, so a long step adds no delay to the loop. A step is split
+where the tanh's argument or the output table's position would move too far within it (slewing, a large
+step), and the parameters are looked up again only when the source CM has moved by an eighth of the grid
+or G4 changes.
+
+The command bench `model` (model/bench.py) takes the parameters at each corner, in both gains, from block
+runs of the circuit that signoff hands it, and writes them into haarfa_params.txt in its run folder, which
+the model reads at time 0:
 
 | Block run | Deck | Parameters |
 |---|---|---|
-| Static transfer | bench/model_range.sp | closed-loop gain, offset, gate CM and output CM against source CM (-0.25 to 1.25 of VDD), output swing |
-| First stage | bench/model_stage.sp | pair transconductance and its limiting current, into the folding outputs |
-| Loop gains | bench/loops.sp | DC loop gain, two poles and a zero of the differential loop, crossovers of the adapter and CM loops, at cm 0, 0.5 and 1 |
-| Transistor step | bench/step.sp | the 0.1% settling time that the model is held to, at cm 0, 0.5 and 1 |
+| Static transfer | bench/model_range.sp | closed-loop gain, offset, gate CM and output CM against source CM (-0.25 to 1.25 of VDD), the output stage's swing |
+| First stage | bench/model_stage.sp | pair transconductance and its limiting current into the folding outputs |
+| Loop gains | bench/loops.sp | DC loop gain, two poles and a zero of the differential loop T, crossovers of the adapter and CM loops, at cm 0, 0.5 and 1 |
+| Closed loop | bench/model_closed.sp | the direct transmission H0 = H (1 + T) - gain T of the closed loop H, fitted as (b0 + b1 s) / (1 + a1 s + a2 s^2), at the same points |
 
-It writes the parameters into its run folder, compiles the model with Icarus (fixed steps of 50 ps for the
-step and 1 ns for the long record, timescale 1 ns / 1 ps), and runs the self-checking testbench
-model/haarfa_tb.sv, which stops on any unknown or non-finite output. The worst settling error over the
-three source CMs is model.settle_error_pct. The same bench runs a 1 ms record of 1.6 Vppd at 10 kHz while
-the source CM goes from 0 to VDD and back, and prints its THD. The model and its bench cover gain 2 (G4
-low); gain 4 is not modelled yet.
+The direct term is what made gain 4 follow the transistors: without it the model's step at VDD/2
+undershot 30% less than the transistors' and ended 40 ns early, because the transistors' last lobe just
+leaves the 0.1% band (doc/notes/model-gain-4-step-and-the-direct-term.md).
 
-## Results
+The bench then runs the transistors' step bench at cm 0, 0.5 and 1 in both gains and the model's step in
+Icarus (0.2 ns steps), and the long records in Verilator (`--binary --timing`, 100 ns steps), built once
+per run. model/haarfa_tb.sv starts every run in power-down and stops on any unknown or non-finite output.
+In the run above the model's 0.1% settling read:
 
-The figures below come from `signoff run` (signoff 1.6c) of every configuration in signoff/ in a fresh
-clone of commit ab182fc on 2026-12-25, the runs that `make test` makes. signoff/haarfa.toml met all 49 of
-its rows. Every row simulates each of the six blocks from its extracted layout (capacitance only, the
-fingers of each device merged by layout/merge.py), with the wires between the blocks estimated from the top
-layout. The corners are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, rppd and MIM high) and fast_hot
-(ff, 1.32 V, 105 C, rppd and MIM low), and cm is the source common mode as a fraction of VDD. Offset and
-CMRR are 30 fixed-seed mismatch samples at tt.
+| Corner | Gain 2, cm 0 / 0.5 / 1, transistors and model | Worst | Gain 4, cm 0 / 0.5 / 1, transistors and model | Worst |
+|---|---|---|---|---|
+| tt | 173.5 / 168.2, 177.5 / 173.2, 180.7 / 176.6 ns | 3.1% | 230.5 / 229.3, 221.9 / 222.4, 189.0 / 187.7 ns | 0.7% |
+| slow_cold | 176.0 / 166.7, 177.8 / 168.6, 143.9 / 139.2 ns | 5.3% | 234.8 / 229.1, 186.6 / 183.7, 203.0 / 198.6 ns | 2.4% |
+| fast_hot | 173.5 / 172.4, 179.0 / 178.3, 184.2 / 184.4 ns | 0.6% | 231.8 / 233.1, 225.3 / 227.4, 189.3 / 190.2 ns | 0.9% |
 
-| Parameter | Limit | Gain 2, worst | Gain 4, worst |
-|---|---|---|---|
-| Closed-loop gain at tt, 1 kOhm sources included | 1.99 to 2.01, 3.98 to 4.02 V/V | 1.9977 | 3.9934 |
-| Closed-loop gain at every corner | 1.9 to 2.1, 3.8 to 4.2 V/V | 1.9585 to 2.0320 | 3.8656 to 4.1081 |
-| 0.1% settling of a 0.8 Vppd output step | at most 250 ns | 184.2 ns | 234.8 ns |
-| Offset sigma at source CM 0, VDD/2, VDD | at most 2, 2, 3.5 mV | 0.76, 0.71, 0.74 mV | 0.73, 0.66, 0.74 mV |
-| DC CMRR over source CM 0 to VDD, worst sample | at least 48 dB | 56.5 dB | 53.9 dB |
-| Gain change over source CM 0 to VDD | at most 0.3% | 0.017% | 0.019% |
-| Phase margin, differential loop | at least 50 deg | 57.4 deg | 64.0 deg |
-| Phase margin, adapter loop | at least 50 deg | 63.3 deg | 59.4 deg |
-| Phase margin, output CM loop | at least 50 deg (own bound 55) | 64.4 deg | 64.5 deg |
-| Start-up after power-down | working | working | working |
-| Input noise at 100 kHz, source CM VDD, tt | at most 60 nV/rtHz | 46.6 nV/rtHz | 44.9 nV/rtHz |
-| Supply current at tt | at most 2 mA | 0.98 mA | 1.00 mA |
-| Supply current with PD high | at most 1 uA | 0.87 uA | 0.87 uA |
-| Current into either input pin with PD high | at most 1 uA | 0.82 uA | 0.82 uA |
-| Output CM against VDD/2 over the source-CM sweep | at most 10 mV | 3.4 mV | 3.4 mV |
-| Sink VDS - VDSAT at source CM 0 and VDD | at least 30 mV | 207, 38.8 mV | 207, 40.3 mV |
-| Least sink current at source CM 0 | at least 20 uA | 27.0 uA | 28.5 uA |
-| Recovery after a source-CM step of VDD | at most 1000 ns | 411 ns | 458 ns |
-| THD, 1.6 Vppd at 10 kHz, source CM held, transistors | at most -70 dBc | -79.5 dBc | -73.4 dBc |
-| Settling after a G4 edge into this gain, Vid 0.1 V | at most 1000 ns | 199.3 ns | 233.7 ns |
-| Model against transistors, 0.1% settling | at most 15% | 6.6% | not modelled |
-| THD, source CM swept rail to rail, model (stretch) | at most -70 dBc | -81.4 dBc | not modelled |
+The swept record (1 ms of 1.6 Vppd at 10 kHz while the source CM goes from 0 to VDD and back) read -85.7,
+-81.4 and -82.1 dBc in gain 2 and -81.4, -75.9 and -79.8 dBc in gain 4 at tt, slow_cold and fast_hot. At
+tt the bench also runs the swing bench's record (three periods of 1.6 Vppd at 10 kHz, source CM VDD, gain
+2) on the transistors and on the model: the THD read -84.7 dBc on transistors and -85.4 dBc on the model.
+That record is also the speed benchmark. Each simulator's time is its child process's CPU seconds per
+simulated ms, the build left out, and the model's is taken on 1000 periods of the same stimulus so that
+process start does not count. In the run above the transistors took 45.1 s per ms and the model 6.4 ms per
+ms, a ratio of 7007 (the stretch row model_speed, which gates nothing). The same bench on an idle machine
+read 9615. Built in Icarus at the same 100 ns step, the model took 1.85 s per ms on that record, about 24
+times the transistors, so the long records run under Verilator.
 
-The rows from the power-down currents on, the 55-degree bound of the CM loop and every gain-4 row are the
-project's own. The model is built for gain 2 only. The full table that signoff printed:
+The model's own tests (tests/test_model.py, in `make unit`) hold it to:
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| Closed-loop differential gain at typical, 1 kOhm sources included | at least 1.99, at most 2.01 | 1.9977 | V/V | tt cm=1 | 1.9977 | 1.9979 | met |
-| Closed-loop differential gain at every corner, 1 kOhm sources included | at least 1.9, at most 2.1 | 1.9585 | V/V | fast_hot cm=1 | 1.9585 | 2.032 | met |
-| 0.1% settling of a 0.8 Vppd output step | at most 250 | 184.17 | ns | fast_hot cm=1 | 143.9 | 184.17 | met |
-| Input offset sigma, source common mode 0 V | at most 2 | 0.76251 | mV | tt, sigma of 30 samples | 0.76251 | 0.76251 | met |
-| Input offset sigma, source common mode VDD/2 | at most 2 | 0.71116 | mV | tt, sigma of 30 samples | 0.71116 | 0.71116 | met |
-| Input offset sigma, source common mode VDD | at most 3.5 | 0.73701 | mV | tt, sigma of 30 samples | 0.73701 | 0.73701 | met |
-| Input offset sigma at VDD/2, stretch | at most 1 | 0.71116 | mV | tt, sigma of 30 samples | 0.71116 | 0.71116 | met (stretch) |
-| DC CMRR, source common mode 0 V to VDD, each of 30 samples | at least 48 | 56.541 | dB | tt sample 11 | 56.541 | 92.159 | met |
-| Closed-loop gain change, peak to peak, source common mode 0 V to VDD | at most 0.3 | 0.016519 | % | slow_cold | 0.0089389 | 0.016519 | met |
-| Phase margin of the differential loop | at least 50 | 57.425 | deg | fast_hot cm=0 | 57.425 | 67.202 | met |
-| Phase margin of the input common-mode adapter loop, 1 kOhm sources | at least 50 | 63.293 | deg | slow_cold cm=0.5 | 63.293 | 88.746 | met |
-| Phase margin of the output common-mode loop | at least 50 | 64.373 | deg | slow_cold cm=0 | 64.373 | 66.877 | met |
-| Working point reached after power-down is released, no stuck state | at least 1 | 1 |  | tt cm=0 | 1 | 1 | met |
-| Input noise at 100 kHz, source common mode VDD, 1 kOhm sources included | at most 60 | 46.556 | nV/rtHz | tt cm=1 | 46.556 | 46.556 | met |
-| Supply current at 1.2 V, 27 C, source common mode VDD | at most 2 | 0.98416 | mA | tt cm=1 | 0.98416 | 0.98416 | met |
-| Model against transistors, 0.1% settling time | at most 15 | 6.5722 | % | slow_cold | 1.224 | 6.5722 | met |
-| THD, 1.6 Vppd at 10 kHz, source common mode swept rail to rail, model | at most -70 | -81.37 | dBc | slow_cold | -85.69 | -81.37 | met (stretch) |
-| Supply current with PD high | at most 1 | 0.87118 | uA | fast_hot cm=0 | 0.00012309 | 0.87118 | met |
-| Current into either input pin with PD high | at most 1 | 0.82366 | uA | fast_hot cm=1 | 1.4752e-05 | 0.82366 | met |
-| Output common mode against VDD/2, worst over the source common-mode sweep | at most 10 | 3.4317 | mV | slow_cold | 1.7558 | 3.4317 | met |
-| VDS - VDSAT of the adapter sinks, source common mode 0 V | at least 30 | 206.9 | mV | fast_hot | 206.9 | 267.88 | met |
-| VDS - VDSAT of the adapter sinks, source common mode VDD | at least 30 | 38.751 | mV | fast_hot | 38.751 | 122.69 | met |
-| Least adapter sink current, source common mode 0 V | at least 20 | 27.027 | uA | slow_cold | 27.027 | 50.571 | met |
-| Recovery to 0.2 mV of Vod after a source-CM step of VDD in 10 ns, the worse edge | at most 1000 | 411.4 | ns | fast_hot | 309.55 | 411.4 | met |
-| THD, 1.6 Vppd at 10 kHz, source common mode held fixed, transistors | at most -70 | -79.494 | dBc | slow_cold cm=1 | -85.899 | -79.494 | met |
-| Phase margin of the output common-mode loop, the design's own bound | at least 55 | 64.373 | deg | slow_cold cm=0 | 64.373 | 66.877 | met |
-| Closed-loop differential gain at typical in gain 4, 1 kOhm sources included | at least 3.98, at most 4.02 | 3.9934 | V/V | tt cm=0.5 g4=1 | 3.9934 | 3.9935 | met |
-| Closed-loop differential gain at every corner in gain 4, 1 kOhm sources included | at least 3.8, at most 4.2 | 3.8656 | V/V | fast_hot cm=0 g4=1 | 3.8656 | 4.1081 | met |
-| 0.1% settling of a 0.8 Vppd output step in gain 4 | at most 250 | 234.79 | ns | slow_cold cm=0 g4=1 | 186.56 | 234.79 | met |
-| Input offset sigma in gain 4, source common mode 0 V | at most 2 | 0.72701 | mV | tt g4=1, sigma of 30 samples | 0.72701 | 0.72701 | met |
-| Input offset sigma in gain 4, source common mode VDD/2 | at most 2 | 0.65994 | mV | tt g4=1, sigma of 30 samples | 0.65994 | 0.65994 | met |
-| Input offset sigma in gain 4, source common mode VDD | at most 3.5 | 0.73594 | mV | tt g4=1, sigma of 30 samples | 0.73594 | 0.73594 | met |
-| DC CMRR in gain 4, source common mode 0 V to VDD, each of 30 samples | at least 48 | 53.887 | dB | tt g4=1 sample 11 | 53.887 | 90.686 | met |
-| Closed-loop gain change in gain 4, peak to peak, source common mode 0 V to VDD | at most 0.3 | 0.019451 | % | slow_cold g4=1 | 0.0027611 | 0.019451 | met |
-| Phase margin of the differential loop in gain 4 | at least 50 | 64.036 | deg | fast_hot cm=0 g4=1 | 64.036 | 70.974 | met |
-| Phase margin of the input common-mode adapter loop in gain 4, 1 kOhm sources | at least 50 | 59.384 | deg | slow_cold cm=0.5 g4=1 | 59.384 | 85.071 | met |
-| Phase margin of the output common-mode loop in gain 4 | at least 50 | 64.451 | deg | slow_cold cm=0 g4=1 | 64.451 | 66.333 | met |
-| Phase margin of the output common-mode loop in gain 4, the design's own bound | at least 55 | 64.451 | deg | slow_cold cm=0 g4=1 | 64.451 | 66.333 | met |
-| Working point reached after power-down is released in gain 4, no stuck state | at least 1 | 1 |  | tt cm=0 g4=1 | 1 | 1 | met |
-| Input noise at 100 kHz in gain 4, source common mode VDD, 1 kOhm sources included | at most 60 | 44.851 | nV/rtHz | tt cm=1 g4=1 | 44.851 | 44.851 | met |
-| Supply current in gain 4 at 1.2 V, 27 C, source common mode VDD | at most 2 | 1.0036 | mA | tt cm=1 g4=1 | 1.0036 | 1.0036 | met |
-| Supply current with PD high and G4 high | at most 1 | 0.86657 | uA | fast_hot cm=0 g4=1 | 0.00012347 | 0.86657 | met |
-| Current into either input pin with PD high and G4 high | at most 1 | 0.82452 | uA | fast_hot cm=1 g4=1 | 8.7039e-05 | 0.82452 | met |
-| Output common mode against VDD/2 in gain 4, worst over the source common-mode sweep | at most 10 | 3.4369 | mV | slow_cold g4=1 | 1.7638 | 3.4369 | met |
-| VDS - VDSAT of the adapter sinks in gain 4, source common mode 0 V | at least 30 | 207.32 | mV | fast_hot g4=1 | 207.32 | 266.69 | met |
-| VDS - VDSAT of the adapter sinks in gain 4, source common mode VDD | at least 30 | 40.293 | mV | fast_hot g4=1 | 40.293 | 120.22 | met |
-| Least adapter sink current in gain 4, source common mode 0 V | at least 20 | 28.526 | uA | slow_cold g4=1 | 28.526 | 47.899 | met |
-| Recovery to 0.2 mV of Vod in gain 4 after a source-CM step of VDD in 10 ns, the worse edge | at most 1000 | 458.09 | ns | fast_hot g4=1 | 384.18 | 458.09 | met |
-| THD in gain 4, 1.6 Vppd at 10 kHz, source common mode held fixed, transistors | at most -70 | -73.385 | dBc | slow_cold cm=1 g4=1 | -82.392 | -73.385 | met |
-| Settling to 0.1% of the new Vod after G4 rises or falls, Vid 0.1 V, the worse edge | at most 1000 | 233.75 | ns | tt cm=0 | 159.05 | 233.75 | met |
-| Gain and output CM right before and after each G4 edge, no stuck state | at least 1 | 1 |  | tt cm=0 | 1 | 1 | met |
+| Test | Holds |
+|---|---|
+| Known answer | the step of a linear loop with a direct term, against the closed form of the fitted loop, within 1 uV at 0.2 ns steps; a 10 kHz sine at 100 ns steps within 10 uV of the closed form's amplitude and phase |
+| Step size | settling at 0.2 against 0.05 ns and THD of both records at 100 against 25 ns, each within 1% (THD within 0.086 dB), on the block runs of tt and of ff, 105 C, 1.08 V |
+| CM grid | the same figures on half the CM grid against the bench's grid, with steps at cm 0.25 and 0.75, which the coarse loop grid interpolates |
+| Simulators | the same step in Icarus and in Verilator within 1 nV |
+| Parameters | a missing table, a wrong count or a missing file fails the run |
+| Lint | model and testbench under `verilator --lint-only -Wall`, no warning |
 
-signoff/pending holds two rows. One is the project's own item at the corner crossings, which no
-configuration of CI runs (doc/crossings.md, `make crossings` on the same commit): the full-swing THD at the
-two hot crossings with a 1.08 V supply. Gain 4's settling at ff_hot_high_rhigh (243.9 ns) and the
-design's own 55-degree bound on the output CM loop at ss_cold_low_rlow (59.1 degrees) are met there since
-the nulling resistor went to 2 kOhm with Cc at 4.4 pF and the CM loop's lag capacitor to 8 pF
-(doc/notes/gain-4-settling-on-the-extracted-core.md, doc/notes/cm-loop-margin-at-the-cold-low-crossing.md).
-The bias block's own row is missed: a 20/4 um NMOS unit on VBN runs 8 to 14% high with its drain at VDD/2,
-against the 7% that the row allows it, because the weak-inversion reference diode sits at only 0.21 to
-0.34 V of VDS. Three attempts are recorded in doc/notes/bias-unit-at-half-supply.md: each one that met the
-row moved the VBN copies of the other blocks, which sit at 0.05 to 0.83 V of VDS, far enough to cost
-start-up or most of the output CM error's margin, so none was kept and the row stays open with the drawn
-figures.
-
-The stretch offset row at VDD/2 reads 0.72 mV. A sigma from 30 samples carries about 13% of statistical
-uncertainty, and every change of the netlist deals the fixed seeds to the devices afresh.
-
-Each drawn block has its own configuration with DRC, LVS and one row on the block alone, and the top cell
-has one with its DRC, its LVS and the typical gain row on the whole amplifier extracted flat by Magic. All
-of them passed DRC with no error and matched in LVS in the same runs:
-
-| Configuration | Size | Row on the block alone | Limit | Worst | Range over the corners | Verdict |
-|---|---|---|---|---|---|---|
-| haarfa_gain | 200.2 x 78.6 um | Rf / (Rin + Rx) of each side, wire resistance extracted too | 2.49375 to 2.50625 | 2.4965 (fast_hot) | 2.4965 to 2.4973 | PASS |
-| haarfa_input | 528.1 x 462.7 um | offset sigma of the input stage alone at the source | at most 1.41 mV | 0.77 mV (tt, cm 0.5) | 0.64 to 0.77 mV (tt, cm 0 and 0.5) | PASS |
-| haarfa_fold | 155.6 x 302.9 um | differential transimpedance at O1 | at least 250 kOhm | 609 kOhm (fast_hot) | 609 to 779 kOhm | PASS |
-| haarfa_out | 104.2 x 124.8 um | DC gain of one stage at OUT = VDD/2 | at least 6 V/V | 8.48 V/V (fast_hot) | 8.48 to 10.364 V/V | PASS |
-| haarfa_cmfb | 122.7 x 169.7 um | output CM shift that undoes a 0.4 V a side swing, sigma of 30 samples | at most 0.96 mV | 0.407 mV (slow_cold) | 0.407 mV at each corner | PASS |
-| haarfa_bias | 177.5 x 88.3 um | one 10 uA unit on VBP and on VBN, drain at VDD/2 | 9.3 to 10.7 uA | 11.43 uA (fast_hot, VBN) | 9.92 to 11.43 uA | OPEN |
-| haarfa_top | 1236.2 x 517.7 um | closed-loop gain at tt, the whole amplifier extracted flat | 1.99 to 2.01 V/V | 1.9977 (cm 1) | 1.9977 to 1.9979 | PASS |
-
-The cm_step bench of the same run printed these recoveries, the peak differential error and the output CM
-excursion:
-
-| Corner | Gain | Rising edge | Falling edge | Peak Vod error | Output CM excursion |
-|---|---|---|---|---|---|
-| tt | 2 | 305 ns | 351 ns | 4.1 mV | 35 mV |
-| slow_cold | 2 | 272 ns | 310 ns | 2.9 mV | 48 mV |
-| fast_hot | 2 | 360 ns | 411 ns | 4.2 mV | 44 mV |
-| tt | 4 | 345 ns | 384 ns | 4.8 mV | 43 mV |
-| slow_cold | 4 | 305 ns | 400 ns | 3.8 mV | 55 mV |
-| fast_hot | 4 | 414 ns | 458 ns | 5.5 mV | 48 mV |
-
-The six corner crossings, in both gains, are in doc/crossings.md, from `make crossings`. doc/datasheet.md
-sets these figures out per parameter, with the model's parameters, the error budget of offset, CMRR and
-gain, the input-pin current, the power-down currents and the area.
+The parameter sets of tt and of ff_hot_low are in tests/cases/, written by `make model-cases` from the
+model bench on half the CM grid. In the last run of the tests the step size moved no settling time by more
+than 0.2% and no THD by more than 0.004 dB, and the half grid moved settling by 0.93% at worst (ff_hot_low,
+gain 4, cm 0.25) and THD by 0.02 dB.
 
 ## Planted faults
 
 Each planted fault is a patch in tests/faults/ that signoff applies to a copy, and each must make its row
 fail. tests/faults/make_patches.py writes the patches from the current sources.
 
-| Fault | Patch | Caught by | In the run above |
-|---|---|---|---|
-| adapter_inputs_swapped | the error amplifier's inputs and VREF exchanged in haarfa_input, schematic and layout | function_tt | gain 1.9857 at tt, cm 0; 1.9857 to 1.9868 over the three CMs, every one below 1.99 |
-| halved_cc | Cc of both output stages at about half its area (38 x 38 um, 2.2 pF), schematic and layout | pm_dm | 34.1 deg at fast_hot, cm 0; all nine runs from 34.1 to 44.4 |
-| g4_decoding_inverted | the two G4 inverters in haarfa_bias give SEL2 and SEL4 the wrong sense, so G4 high selects tap B, schematic and layout | function_tt_g4 | gain 1.9977 at tt, cm 1, with G4 high; 1.9977 to 1.9979 over the three CMs |
-| pair_device_crossed | one pair device of the core's array drawn on the other side | LVS of haarfa_input | no match |
+| Fault | Patch | Caught by | Limit | In the run above |
+|---|---|---|---|---|
+| adapter_inputs_swapped | every input of the error amplifier exchanged, the boost's sense units included, schematic and layout | pm_adapter | at least 50 deg | -93.0 to -116.8 deg at tt and fast_hot; no crossover at slow_cold, where the loop gain is -74 to -94 dB |
+| halved_cc | Cc of both output stages at about half its area (38 x 38 um, 2.2 pF), schematic and layout | pm_dm | at least 50 deg | 34.1 deg at fast_hot, cm 0; all nine runs from 34.1 to 44.4 |
+| g4_decoding_inverted | the two G4 inverters in haarfa_bias give SEL2 and SEL4 the wrong sense, so G4 high selects tap B, schematic and layout | function_tt_g4 | 3.98 to 4.02 V/V | 1.9977 to 1.9979 V/V at tt over the three CMs, with G4 high |
+| pair_device_crossed | one pair device of the core's array drawn on the other side | LVS of haarfa_input | match | no match |
 
-The swapped inputs are caught by a narrow margin (the gain 0.6% low, against -0.055 V/V before the
-slew boost). The patch swaps the four main devices of the error amplifier but not the boost's sense unit,
-which still compares the gates with VREF. Where the faulty loop then settles was not traced.
+With its inputs swapped the adapter loop feeds back with the wrong sign. The loops bench's operating point
+starts from a nodeset at VREF and at tt and fast_hot lands on the balanced point, where the loop gain has
+its phase turned by 180 degrees, which pm_adapter reads. At slow_cold it lands in one of the two latched
+states, where the error amplifier sits at a rail and the adapter has no loop gain left, so those three runs
+give no crossover and fail the row too. At tt the start-up row misses at every CM in both gains as well.
+Before the patch swapped the boost's sense units too, the fault was aimed at function_tt and caught by
+0.004 V/V; why that gain came out 0.7% low is traced in doc/notes/adapter-inputs-swapped-fault.md.
 
 The halved Cc also moves the model's settling time. `make model-fault` runs the model bench and the loop
-gains at tt on a copy with the patch applied (run of 2026-12-25 on commit ab182fc, every block
-extracted); the product's figures are those of the run above:
+gains at tt on a copy with the patch applied (run of 2026-12-26 on commit f893d3b, every block extracted);
+the product's figures are those of the run above:
 
 | Settling at tt, model / transistors | cm 0 | cm 0.5 | cm 1 |
 |---|---|---|---|
-| Product | 166.8 / 173.5 ns | 171.6 / 177.5 ns | 174.7 / 180.7 ns |
-| halved_cc | 237.6 / 244.4 ns | 216.9 / 219.7 ns | 219.6 / 222.8 ns |
+| Product, gain 2 | 168.2 / 173.5 ns | 173.2 / 177.5 ns | 176.6 / 180.7 ns |
+| halved_cc, gain 2 | 241.2 / 244.4 ns | 218.3 / 219.7 ns | 221.3 / 222.8 ns |
+| Product, gain 4 | 229.3 / 230.5 ns | 222.4 / 221.9 ns | 187.7 / 189.0 ns |
+| halved_cc, gain 4 | 249.8 / 284.3 ns | 250.9 / 251.7 ns | 251.5 / 254.2 ns |
 
 The same run of the faulty copy gave pm_dm of 36.6 to 39.7 degrees at tt in gain 2 and 43.3 to 47.4 in
-gain 4, and pm_cm of 59.3 to 60.7 degrees. The model agreed with the faulty transistors within 2.8%.
+gain 4, and pm_cm of 59.3 to 60.7 degrees. The model followed the faulty transistors within 1.3% in gain 2
+and 12.1% in gain 4, where the faulty transistors' step at cm 0 settled 34 ns after the model's.
 
 HAARFA has no synthesised logic: PD and G4 are static levels decoded by transistor inverters, so the project has
 no logic bench, no OpenROAD flow and no logic fault.
 
 ## Using it
 
-Two commands, from the project's root on a machine with ngspice 45, Icarus Verilog, KLayout with its Python
-module, Magic, Netgen, the IHP SG13G2 kit under PDK_ROOT and `signoff` on the PATH:
+Two commands, from the project's root on a machine with ngspice 45, Icarus Verilog, Verilator 5 with a C++
+compiler, KLayout with its Python module, Magic, Netgen, the IHP SG13G2 kit under PDK_ROOT and `signoff` on
+the PATH (`.ci/run` installs Icarus, Verilator and g++ from the distribution where they are missing):
 
 | Command | What it does |
 |---|---|
@@ -319,6 +379,7 @@ Longer runs, outside CI:
 | `make crossings` | step, dc, loops, startup, cm_step, swing and mode at the six corner crossings that the ranges allow, in both gains; results in doc/crossings.md |
 | `make review` | The design review's runs: the pair-gate pole with the pair's operating point, the gain network's resistors, the dc samples with mismatch on the sinks only, the idle currents of the slew boost and the tail steering with the gate CM error against CTL in both gains, and source-CM steps of a tenth, a quarter and half of VDD |
 | `make model-fault` | The model bench and the loop gains at tt on a copy with the halved-Cc fault; succeeds when pm_dm misses |
+| `make model-cases` | The model bench at tt and at ff, 105 C, 1.08 V on half the CM grid, whose parameter files it copies into tests/cases/ for the model's own tests; run when the circuit or the parameter file changes |
 | `make pictures` | Redraws the pictures of every block and of the whole layout in layout/ from the layout scripts |
 | `make plots` | Redraws the datasheet's plots in doc/ from the runs of the last `make test` (matplotlib in build/venv) |
 
@@ -332,11 +393,11 @@ The pins and their electrical characteristics are in doc/datasheet.md.
 |---|---|
 | spice/ | One hand-written subcircuit a file: haarfa_bias, haarfa_input (adapter and PMOS pair), haarfa_fold, haarfa_out, haarfa_cmfb, haarfa_gain, and the top cell haarfa |
 | layout/ | One klayout.db script a block (haarfa_bias, haarfa_gain, haarfa_input, haarfa_fold, haarfa_out, haarfa_cmfb), haarfa.py for the top cell, draw.py with the primitives they share, merge.py, which merges the fingers of an extraction, and a picture of each |
-| bench/ | ngspice testbenches (step, dc, loops, startup, noise, supply, cm_step, swing, mode, core, gate_pole, gain_network, boost_idle), the scripts that read five of them (noise_shares.py, startup_working.py, cm_step.py, swing.py, mode.py), and the model bench: model.py, its measurements model_measure.py and its block decks model_range.sp and model_stage.sp |
-| model/ | haarfa.sv, the real-number model, and haarfa_tb.sv, its self-checking testbench |
+| bench/ | ngspice testbenches (step, dc, loops, startup, noise, supply, cm_step, swing, mode, core, gate_pole, gain_network, boost_idle), the model's block decks (model_range.sp, model_stage.sp, model_closed.sp), the scripts that read five benches (noise_shares.py, startup_working.py, cm_step.py, swing.py, mode.py) and their measurements, measure.py |
+| model/ | haarfa_model.sv, the real-number model, haarfa_tb.sv, its self-checking testbench, bench.py, the model's command bench, and fit.py, its loop-gain and direct-term fits |
 | signoff/ | haarfa.toml (the amplifier, every block extracted), haarfa_top.toml (the top cell drawn and extracted whole), one configuration for each block alone (haarfa_input.toml and the five others), equal copies of the specification's locked limits, pending, blocks/ (the blocks' corners and the extraction for `make netlists`) and crossings/ for `make crossings` |
 | review/ | sink_mismatch.py, the run with mismatch on the sinks only |
-| tests/ | Known-answer tests of the measurement code on stand-in netlists, of the finger merge and of the model on a hand-written parameter set (tests/cases/), and the planted faults (tests/faults/) |
+| tests/ | Known-answer tests of the measurement code on stand-in netlists and of the finger merge, the model's own tests (known answer, step size, CM grid, both simulators, lint) on parameter sets written by `make model-cases` (tests/cases/), and the planted faults (tests/faults/) |
 | doc/ | datasheet.md with its plots (made by plots.py), design_review.rst, crossings.md, and notes/ on each design failure met |
 
 The benches feed the inputs through 1 kOhm per side with 2 ns edges, load each output with 2 pF, take

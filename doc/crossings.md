@@ -118,3 +118,13 @@ The mode bench, which toggles G4 from low to high and back, settled within 238.8
 pm_dm at the cold, low-rppd crossing is 54.3 degrees at cm 0 in gain 2 and 58.9 in gain 4, the least
 margins of the differential loop. The gate CM error is limited to 15 mV by the startup bench, and its range
 over the source common mode is explained in notes/gate-cm-error-of-the-adapter.md.
+
+## The model at ff, 105 C, 1.08 V
+
+`make model-cases` ran the model bench at tt and at ff_hot_low on half the CM grid (2026-12-26, the circuit
+of commit f893d3b, every block extracted); its parameter files are the model's test cases. At ff_hot_low
+the model's 0.1% settling read within 2.6% of the transistors' in gain 2 (191.4 against 196.5 ns at cm 0,
+the worst) and within 1.6% in gain 4 (203.8 against 207.1 ns at cm 0). Its swept THD read -65.0 dBc in
+gain 2 and -60.6 dBc in gain 4, with the adapter out of its holding range below a source CM of 0.09 VDD in
+gain 2 (88 of the record's 1000 samples), beside the transistors' fixed-CM -64.0 and -59.0 dBc at source
+CM VDD. No row holds these figures there. The model's step-size and grid tests run on the same parameters.

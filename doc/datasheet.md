@@ -38,13 +38,13 @@ offset.
 
 ## Electrical characteristics
 
-Every figure below is from `signoff run` of every configuration in a fresh clone of commit ab182fc on
-2026-12-25 (signoff 1.6c; signoff/haarfa.toml SIGNOFF PASS), unless the text says otherwise. Every row
+Every figure below is from `signoff run` of every configuration in a fresh clone of commit f893d3b on
+2026-12-26 (signoff 1.6c; signoff/haarfa.toml SIGNOFF PASS), unless the text says otherwise. Every row
 simulates the whole amplifier extracted: each of the six blocks from its own layout (capacitance only, the
 fingers of each device merged into one as the kit's ng form has them), and the wires between the blocks
 as capacitors estimated from the top layout's lengths. "Model" means the
 real-number model, whose parameters the model bench takes from block runs of that same circuit at the same
-corner; it is built for gain 2 only. Typical is tt with the source CM at VDD/2 where the row sweeps the CM,
+corner, in both gains. Typical is tt with the source CM at VDD/2 where the row sweeps the CM,
 worst is over tt, slow_cold (ss, 1.08 V, -40 C) and fast_hot (ff, 1.32 V, 105 C) and the source CMs 0,
 VDD/2 and VDD that the row names. Mismatch rows are 30 fixed-seed samples at tt.
 
@@ -65,8 +65,9 @@ VDD/2 and VDD that the row names. Mismatch rows are 30 fixed-seed samples at tt.
 | Start-up after power-down | working | working | working | working | working | every corner and CM | startup |
 | Input noise at 100 kHz, source CM VDD | at most 60 nV/rtHz | 46.6 nV/rtHz | | 44.9 nV/rtHz | | tt only | noise |
 | Supply current, 1.2 V, 27 C | at most 2 mA | 0.98 mA | | 1.00 mA | | tt only | supply |
-| Model against transistors, 0.1% settling | at most 15% | 3.9% | 6.6% | | | slow_cold | model |
-| THD, 1.6 Vppd at 10 kHz, CM swept (stretch) | at most -70 dBc | -85.7 dBc | -81.4 dBc | | | slow_cold | model |
+| Model against transistors, 0.1% settling | at most 15% | 3.1% | 5.3% | 0.7% | 2.4% | slow_cold / slow_cold | model |
+| THD, 1.6 Vppd at 10 kHz, CM swept (stretch in gain 2) | at most -70 dBc | -85.7 dBc | -81.4 dBc | -81.4 dBc | -75.9 dBc | slow_cold / slow_cold | model |
+| Model speed, CPU time on the full-swing record (stretch) | at least 1000 times the transistors | 7007 times | | | | tt only | model |
 | Supply current with PD high | at most 1 uA | 0.006 uA | 0.87 uA | 0.006 uA | 0.87 uA | fast_hot cm 0 | startup |
 | Current into either input pin, PD high | at most 1 uA | 0.009 uA | 0.82 uA | 0.009 uA | 0.82 uA | fast_hot cm 1 | startup |
 | Output CM against VDD/2, over the CM sweep | at most 10 mV | 1.8 mV | 3.4 mV | 1.8 mV | 3.4 mV | slow_cold | dc |
@@ -79,7 +80,8 @@ VDD/2 and VDD that the row names. Mismatch rows are 30 fixed-seed samples at tt.
 | Input stage alone, offset sigma at the source | at most 1.41 mV | 0.77 mV | 0.77 mV | | | tt, cm 0.5, 30 samples | core |
 
 The rows from the power-down supply current onwards, but the last, are the project's own rows, as are the
-55-degree bound of the output CM loop and every gain-4 row. The last row is the drawn core's own
+55-degree bound of the output CM loop, every gain-4 row and the model's speed. The model's swept THD in
+gain 4 is printed and no row holds it. The last row is the drawn core's own
 configuration (signoff/haarfa_input.toml), with the same run's DRC (no error) and LVS (match). The gain-4
 settling is met with 15.2 ns to spare at slow_cold, cm 0, with the nulling resistor at 2 kOhm and Cc at
 4.4 pF (doc/notes/gain-4-settling-on-the-extracted-core.md). On Magic's finger-by-finger netlist, which
@@ -94,21 +96,17 @@ across most of the room between its two cascodes. It is open in signoff/pending.
 (243.9 ns at worst, ff_hot_high_rhigh) and the design's own 55-degree bound on the output CM loop (59.1
 degrees at worst, ss_cold_low_rlow) are met there.
 
-The model bench printed these settling times (0.1% of the 0.8 Vppd step, the worse of the two edges):
+The model bench printed these settling times (0.1% of the 0.8 Vppd step, the worse of the two edges),
+transistors and model:
 
-| Corner | cm 0 transistors / model | cm 0.5 transistors / model | cm 1 transistors / model | Worst error |
-|---|---|---|---|---|
-| tt | 173.5 / 166.8 ns | 177.5 / 171.6 ns | 180.7 / 174.7 ns | 3.9% |
-| slow_cold | 176.0 / 164.9 ns | 177.8 / 166.2 ns | 143.9 / 138.2 ns | 6.6% |
-| fast_hot | 173.5 / 171.3 ns | 179.0 / 177.1 ns | 184.2 / 183.0 ns | 1.2% |
-
-These are gain 2. The step bench of the same run settled in gain 4 as below, transistors only:
-
-| Corner | cm 0 | cm 0.5 | cm 1 |
-|---|---|---|---|
-| tt | 230.5 ns | 221.9 ns | 189.0 ns |
-| slow_cold | 234.8 ns | 186.6 ns | 203.0 ns |
-| fast_hot | 231.8 ns | 225.3 ns | 189.3 ns |
+| Corner | Gain | cm 0 | cm 0.5 | cm 1 | Worst error |
+|---|---|---|---|---|---|
+| tt | 2 | 173.5 / 168.2 ns | 177.5 / 173.2 ns | 180.7 / 176.6 ns | 3.1% |
+| slow_cold | 2 | 176.0 / 166.7 ns | 177.8 / 168.6 ns | 143.9 / 139.2 ns | 5.3% |
+| fast_hot | 2 | 173.5 / 172.4 ns | 179.0 / 178.3 ns | 184.2 / 184.4 ns | 0.6% |
+| tt | 4 | 230.5 / 229.3 ns | 221.9 / 222.4 ns | 189.0 / 187.7 ns | 0.7% |
+| slow_cold | 4 | 234.8 / 229.1 ns | 186.6 / 183.7 ns | 203.0 / 198.6 ns | 2.4% |
+| fast_hot | 4 | 231.8 / 233.1 ns | 225.3 / 227.4 ns | 189.3 / 190.2 ns | 0.9% |
 
 ![Step response](step_response.png)
 
@@ -129,34 +127,52 @@ gain 4.
 
 ![Source-CM step](cm_step.png)
 
-## Model parameters
+## Model
+
+The real-number model (model/haarfa_model.sv, README's Model section) carries, in both gains: the gain
+and offset against source CM from the static transfer, the pair-gate pole, the pair's tanh with its
+limiting current, a Miller integrator whose leak carries the output stage's swing, the Miller zero, the
+network's direct transmission to the outputs, the adapter's holding range and crossover, and the output CM
+loop as one pole at its crossover. It leaves out the mismatch offset, noise, any distortion of the gain
+network, the adapter's error at Vod during a source-CM step, and the output CM loop's two paths and their
+limits. Its settling agreement is in the table above, and its speed in the last row of the characteristics:
+on the swing bench's record at tt the transistors took 45.1 CPU seconds per simulated ms and the model, in
+Verilator, 6.4 ms. On the same record at tt, source CM VDD, gain 2, the transistors read -84.7 dBc and the
+model -85.4 dBc.
 
 The model bench fits the differential loop gain from 1 kHz to three times its crossover with
-T0 (1 + s/z) / ((1 + s/p1)(1 + s/p2)), and reads the first stage's current against the pair's differential
-input. These are its parameters in gain 2 at source CM VDD/2 in the run above (a negative zero lies in the
-right half-plane). The slew rate is the first stage's limiting current over the equivalent Miller capacitance
-that the fit implies.
+T0 (1 + s/z) / ((1 + s/p1)(1 + s/p2)), reads the first stage's current against the pair's differential
+input, and fits the closed loop's direct transmission H0 = H (1 + T) - gain T as (b0 + b1 s) / (1 + a1 s +
+a2 s^2) from a thirtieth of the closed loop's bandwidth to the bandwidth. These are its parameters at
+source CM VDD/2 in the run above, gain 2 / gain 4 (a negative zero lies in the right half-plane). The slew
+rate is the first stage's limiting current over the equivalent Miller capacitance that the fit implies.
 
 | Parameter | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| DC loop gain T0 | 990 (59.9 dB) | 1392 (62.9 dB) | 514 (54.2 dB) |
-| First pole p1 | 8.7 kHz | 6.5 kHz | 15.5 kHz |
-| Second pole p2 | 13.5 MHz | 14.4 MHz | 12.9 MHz |
-| Zero z | 463 MHz | 123 MHz | -161 MHz |
-| Pair transconductance | 0.856 mS | 0.978 mS | 0.723 mS |
-| First-stage limiting current | 80.8 uA | 77.2 uA | 82.1 uA |
-| Equivalent Miller capacitance | 5.3 pF | 5.8 pF | 4.8 pF |
-| Differential slew rate | 15.2 V/us | 13.4 V/us | 17.0 V/us |
-| Adapter loop crossover | 3.3 MHz | 3.9 MHz | 2.6 MHz |
-| Output CM loop crossover | 1.09 MHz | 0.91 MHz | 1.12 MHz |
-| Source CM over which the adapter holds | -0.125 to 1.25 VDD | -0.125 to 1.25 VDD | 0.05 to 1.25 VDD |
+| DC loop gain T0 | 990 / 605 | 1392 / 836 | 514 / 326 |
+| First pole p1 | 8.7 / 8.4 kHz | 6.5 / 6.3 kHz | 15.5 / 14.6 kHz |
+| Second pole p2 | 13.5 / 11.1 MHz | 14.4 / 11.1 MHz | 12.9 / 11.2 MHz |
+| Zero z | 463 / -2024 MHz | 123 / 147 MHz | -161 / -106 MHz |
+| Pair transconductance | 0.856 / 0.820 mS | 0.978 / 0.940 mS | 0.723 / 0.692 mS |
+| First-stage limiting current | 80.8 / 78.1 uA | 77.2 / 74.3 uA | 82.1 / 79.1 uA |
+| Equivalent Miller capacitance | 5.3 / 5.1 pF | 5.7 / 5.5 pF | 4.9 / 4.7 pF |
+| Differential slew rate | 15.2 / 15.2 V/us | 13.5 / 13.4 V/us | 16.8 / 16.7 V/us |
+| Direct transmission at low frequency, b0 | -0.061 / +0.071 | -0.054 / +0.100 | -0.072 / +0.039 |
+| Its poles, a complex pair | 11.1 / 5.2 MHz | 11.1 / 4.5 MHz | 11.0 / 6.0 MHz |
+| Adapter loop crossover | 3.3 / 3.6 MHz | 3.9 / 4.3 MHz | 2.6 / 2.9 MHz |
+| Output CM loop crossover | 1.09 / 1.11 MHz | 0.91 / 0.92 MHz | 1.12 / 1.15 MHz |
+| Source CM over which the adapter holds | -0.125 / -0.15 to 1.25 VDD | -0.125 / -0.15 to 1.25 VDD | 0.05 / -0.05 to 1.25 VDD |
+
+The direct transmission is what the closed loop passes to the outputs besides gain T / (1 + T). It
+matters only where T is small, near the closed loop's bandwidth, and there it made the model's gain-4
+step overshoot as the transistors' does (doc/notes/model-gain-4-step-and-the-direct-term.md).
 
 The adapter holds where it still takes up more than half of a CM change at the summing nodes. The block
 run sweeps the source CM from -0.25 to 1.25 of VDD, so 1.25 is the end of the sweep, not a limit found. At
-fast_hot the lower end lies just above 0 V: there the sinks carry about 50 uA with CTL near 0.07 V and
-the error amplifier's output mirror is in triode. The gate CM is still within 8.2 mV of VREF at source CM 0
-there in gain 2 and 9.9 mV in gain 4 (startup bench), and the design review's boost_idle run follows the
-error below 0 V (doc/design_review.rst, R24).
+fast_hot the lower end lies just above 0 V in gain 2: there the sinks carry about 50 uA with CTL near 0.07 V
+and the error amplifier's output mirror is in triode. The gate CM is still within 8.2 mV of VREF at source
+CM 0 there in gain 2 and 9.9 mV in gain 4 (startup bench), and the design review's boost_idle run follows
+the error below 0 V (doc/design_review.rst, R24).
 
 ![Loop gains](loop_gains.png)
 
@@ -296,7 +312,7 @@ each). The extracted devices carry extraction's numbers, so the plot names them 
 ![THD record spectrum](thd_spectrum.png)
 
 The THD row is the model's: a 1 ms record of 1.6 Vppd at 10 kHz in gain 2 while the source CM goes from 0 V
-to VDD and back, harmonics 2 to 10. The model carries the first stage's tanh and the output stage's swing,
+to VDD and back, harmonics 2 to 10. The model bench runs the same record in gain 4 and prints it. The model carries the first stage's tanh and the output stage's swing,
 which it takes from the closed-loop static transfer of the block run (the incremental gain falls as the
 output nears the rails), and the gain and offset against source CM from the same run. Between the loop
 runs at cm 0, 0.5 and 1 it interpolates the loop parameters linearly. It does not carry the mismatch
@@ -312,8 +328,10 @@ The transistors were run for three periods of the same signal with the source CM
 | fast_hot | -81.8 to -82.3 dBc | -78.7 to -79.8 dBc |
 
 Gain 4 reads 3 to 6 dB worse, about what its loop gain, lower by 4.4 dB, would give; no run split the
-difference further. It is worst at source CM VDD at every corner. The model's swept record reads -85.7, -81.4 and -82.1 dBc at the
-same corners in gain 2. The model's THD at a fixed source CM is not compared with the transistors yet.
+difference further. It is worst at source CM VDD at every corner. The model's swept record reads -85.7,
+-81.4 and -82.1 dBc at the same corners in gain 2 and -81.4, -75.9 and -79.8 dBc in gain 4. The model's THD
+at a fixed source CM was set beside the transistors' at tt only, source CM VDD, gain 2 (-85.4 against
+-84.7 dBc); no row holds that comparison yet.
 
 ## Layout and area
 
