@@ -545,7 +545,8 @@ floorplan, which are not built yet.
        bench and two faults. The swapped-inputs fault reruns the loops bench, not the step bench.
      - ``.ci/run`` in a fresh clone with an empty HOME: 18.5 minutes on 8 cores (102.5 CPU-minutes); the
        spec stage of haarfa.toml took 731 s and its faults 91 s, against the 1109 and 535 s that the plan's
-       R41 quotes.
+       R41 quotes. Pinned to two cores (``taskset -c 0,1``, CI=true, commit 520ca91, the documents only
+       after f893d3b) it took 60.7 minutes, the spec stage 2879 s and the faults 173 s.
    * - R42
      - A speed row that divides wall times of a 0.15 s run fails at random on a shared machine.
      - serious

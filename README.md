@@ -32,9 +32,10 @@ The figures below come from `signoff run` (signoff 1.6c) of every configuration 
 clone of commit f893d3b on 2026-12-26, the runs that `.ci/run` makes through `make test`.
 signoff/haarfa.toml met all 50 of its rows and caught its three planted faults. Every row simulates each of
 the six blocks from its extracted layout (capacitance only, the fingers of each device merged by
-layout/merge.py), with the wires between the blocks estimated from the top layout. The corners are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, rppd and MIM high) and fast_hot
-(ff, 1.32 V, 105 C, rppd and MIM low), and cm is the source common mode as a fraction of VDD. Offset and
-CMRR are 30 fixed-seed mismatch samples at tt.
+layout/merge.py), with the wires between the blocks estimated from the top layout. The corners are tt
+(1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, rppd and MIM high) and fast_hot (ff, 1.32 V, 105 C, rppd and
+MIM low), and cm is the source common mode as a fraction of VDD. Offset and CMRR are 30 fixed-seed
+mismatch samples at tt.
 
 | Parameter | Limit | Gain 2, worst | Gain 4, worst |
 |---|---|---|---|
