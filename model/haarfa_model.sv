@@ -165,7 +165,8 @@ module haarfa_model #(
   real cm_at;
   real gain, beta, t0, p2, zero_s, gm, i_tail, vos, out_cm, r1, cc;
   real adapter_decay, adapter_ramp, cm_loop_decay;
-  real direct_b0_now, direct_b1_now, direct_a1_now, direct_a2_now;
+  real direct_b0_now, direct_b1_now, direct_a2_now;
+  real d_phi11, d_phi12, d_phi21, d_phi22, d_psi11, d_psi12, d_psi21, d_psi22, d_chi11, d_chi12, d_chi21, d_chi22;
 
   // Transition of x' = A x + c + k t / h over one step of h, exactly:
   //   x(h) = Phi x + Psi c + Psi2 k / h,  Phi = exp(A h),  Psi = A^-1 (Phi - I),  Psi2 = A^-1 (Psi - h I).
@@ -209,6 +210,18 @@ module haarfa_model #(
     chi22 = (a11 * (psi22 - h) - a21 * psi12) / det;
   endtask
 
+  // the direct transmission's states advanced over one step while its input moves linearly from u0 to u1
+  task automatic advance_direct(input real u0, input real u1);
+    real c1, c2, k1, k2, z1_last;
+    c1 = 0.0;
+    c2 = u0 / direct_a2_now;
+    k1 = 0.0;
+    k2 = (u1 - u0) / direct_a2_now;
+    z1_last = z1;
+    z1 = d_phi11 * z1_last + d_phi12 * z2 + d_psi11 * c1 + d_psi12 * c2 + (d_chi11 * k1 + d_chi12 * k2) / (DT_NS * 1e-9);
+    z2 = d_phi21 * z1_last + d_phi22 * z2 + d_psi21 * c1 + d_psi22 * c2 + (d_chi21 * k1 + d_chi22 * k2) / (DT_NS * 1e-9);
+  endtask
+
   // x1, x2 advanced over h with the forcing c + k t / h
   task automatic advance(input real a11, input real a12, input real a21, input real a22, input real c1, input real c2,
                          input real k1, input real k2, input real h, inout real x1, inout real x2);
@@ -248,16 +261,19 @@ module haarfa_model #(
     adapter_ramp = (1.0 - adapter_decay) / (adapter_w * DT_NS * 1e-9);
     cm_loop_decay = $exp(-cm_loop_w * DT_NS * 1e-9);
 
-    // direct transmission of the network to the outputs
+    // direct transmission of the network to the outputs in companion form, z1' = z2, z2' = (u - z1 - a1 z2) / a2,
+    // direct = b0 z1 + b1 z2; its transition over a step of DT_NS holds until the next look-up
     direct_b0_now = direct_b0[g][kl] + (direct_b0[g][kl+1] - direct_b0[g][kl]) * fl;
     direct_b1_now = direct_b1_s[g][kl] + (direct_b1_s[g][kl+1] - direct_b1_s[g][kl]) * fl;
-    direct_a1_now = direct_a1_s[g][kl] + (direct_a1_s[g][kl+1] - direct_a1_s[g][kl]) * fl;
     direct_a2_now = direct_a2_s2[g][kl] + (direct_a2_s2[g][kl+1] - direct_a2_s2[g][kl]) * fl;
+    transition(0.0, 1.0, -1.0 / direct_a2_now,
+               -(direct_a1_s[g][kl] + (direct_a1_s[g][kl+1] - direct_a1_s[g][kl]) * fl) / direct_a2_now, DT_NS * 1e-9,
+               d_phi11, d_phi12, d_phi21, d_phi22, d_psi11, d_psi12, d_psi21, d_psi22, d_chi11, d_chi12, d_chi21, d_chi22);
     cm_at = cm;
     looked_up = 1'b1;
   endtask
 
-  // output stage w(vcore) and its slope, extended past the table with the end slopes
+  // output stage w(v) and its slope, extended past the table with the end slopes
   task automatic output_stage(input real v, output real w, output real slope);
     real x;
     int  k;
@@ -367,11 +383,10 @@ module haarfa_model #(
         evaluate(direct);
       end
 
-      // direct transmission first, z1' = z2, z2' = (u - z1 - a1 z2) / a2, direct = b0 z1 + b1 z2
+      // direct transmission first
       u0 = drive;
       u1 = vsp - vsn + vos;
-      advance(0.0, 1.0, -1.0 / direct_a2_now, -direct_a1_now / direct_a2_now, 0.0, u0 / direct_a2_now, 0.0,
-              (u1 - u0) / direct_a2_now, h, z1, z2);
+      advance_direct(u0, u1);
       d0 = direct;
       direct = direct_b0_now * z1 + direct_b1_now * z2;
       drive = u1;
