@@ -79,3 +79,16 @@ def thd_dbc(samples, periods, highest=10):
         raise MeasureError("the record has no fundamental")
     rest = sum(abs(harmonic(samples, periods, k)) ** 2 for k in range(2, highest + 1))
     return 10 * math.log10(max(rest, 1e-30) / fundamental)
+
+
+def periods_thd(times, values, start, period, periods):
+    """THD over `periods` periods from `start`, on a uniform grid that may or may not close on the first point."""
+    if len(times) < 2 or len(times) != len(values):
+        raise MeasureError("times and values differ in length or are too short")
+    spacing = times[1] - times[0]
+    stop = start + periods * period
+    samples = [v for t, v in zip(times, values) if start - spacing / 2 <= t < stop - spacing / 2]
+    if spacing <= 0 or abs(times[0] - start) > spacing / 2 or len(samples) != round(periods * period / spacing):
+        raise MeasureError(f"the record spans {times[0]:g} to {times[-1]:g} in {len(samples)} samples, "
+                           f"not {periods} periods of {period:g} from {start:g}")
+    return thd_dbc(samples, periods)

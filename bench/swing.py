@@ -17,12 +17,8 @@ def read(path):
 
 
 def thd(times, vod):
-    """THD over exactly PERIODS periods from START; the grid's closing point repeats the first and is left out."""
-    stop = START + PERIODS * PERIOD
-    if abs(times[0] - START) > 1e-9 or times[-1] < stop - 1e-9:
-        raise measure.MeasureError(f"the record spans {times[0]:g} to {times[-1]:g} s, not {START:g} to {stop:g} s")
-    samples = [v for t, v in zip(times, vod) if t < stop - 1e-9]
-    return measure.thd_dbc(samples, PERIODS)
+    """THD over exactly PERIODS periods from START."""
+    return measure.periods_thd(times, vod, START, PERIOD, PERIODS)
 
 
 def main(argv):

@@ -178,19 +178,7 @@ def transistor_swing(folder, env, cm, g4):
     (folder / "swing.txt").rename(folder / f"swing_{tag(cm, g4)}.txt")
     table = measure.wrdata_rows(folder / f"swing_{tag(cm, g4)}.txt", 2, "time vod")
     times, vod = [row[0] for row in table], [row[1] for row in table]
-    return measure_swing(times, vod, 100e-6, 100e-6), cpu / 0.3
-
-
-def measure_swing(times, vod, start, period):
-    """THD over the two periods from `start`, on a uniform grid that may or may not close on the first point."""
-    if len(times) < 2:
-        raise BenchError("the swing record is empty")
-    spacing = times[1] - times[0]
-    samples = [v for t, v in zip(times, vod) if start - spacing / 2 <= t < start + 2 * period - spacing / 2]
-    if abs(times[0] - start) > spacing / 2 or len(samples) != round(2 * period / spacing):
-        raise BenchError(f"the swing record spans {times[0]:g} to {times[-1]:g} in {len(samples)} samples, "
-                         f"not two periods of {period:g} from {start:g}")
-    return measure.thd_dbc(samples, 2)
+    return measure.periods_thd(times, vod, 100e-6, 100e-6, 2), cpu / 0.3
 
 
 # model
@@ -353,7 +341,7 @@ def model_record_thd(path):
 def model_swing_thd(path):
     """THD of the swing mode's last two periods, whose times are given in ns from the first."""
     times, (vod,) = columns(path, every=1)
-    return measure_swing([1e-9 * t for t in times], vod, 0.0, 100e-6)
+    return measure.periods_thd([1e-9 * t for t in times], vod, 0.0, 100e-6, 2)
 
 
 def main():

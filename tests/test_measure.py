@@ -83,6 +83,18 @@ class Distortion(unittest.TestCase):
     def test_offset_is_not_distortion(self):
         self.assertLess(measure.thd_dbc(self.record(0.0, 0.0), 10), -200)
 
+    def test_record_with_or_without_its_closing_point(self):
+        # two periods on a 100-point grid from 0.5; a shifted or shortened record fails
+        times = [0.5 + k * 0.01 for k in range(201)]
+        values = [math.sin(2 * math.pi * (t - 0.5)) + 0.01 * math.sin(6 * math.pi * (t - 0.5)) for t in times]
+        closed = measure.periods_thd(times, values, 0.5, 1.0, 2)
+        self.assertAlmostEqual(closed, 20 * math.log10(0.01), delta=0.01)
+        self.assertEqual(measure.periods_thd(times[:-1], values[:-1], 0.5, 1.0, 2), closed)
+        with self.assertRaises(measure.MeasureError):
+            measure.periods_thd([t + 0.1 for t in times], values, 0.5, 1.0, 2)
+        with self.assertRaises(measure.MeasureError):
+            measure.periods_thd(times[:150], values[:150], 0.5, 1.0, 2)
+
     def test_garbled_record_fails(self):
         samples = self.record(0.01, 0.0)
         with self.assertRaises(measure.MeasureError):

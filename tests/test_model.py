@@ -153,7 +153,9 @@ class Builds:
         return cls.folder / f"{name}.txt", text
 
 
-class ModelRuns(unittest.TestCase):
+class ModelCase(unittest.TestCase):
+    """Figures of the model's runs, as the model bench reads them."""
+
     @classmethod
     def setUpClass(cls):
         Builds.build()
@@ -185,6 +187,9 @@ class ModelRuns(unittest.TestCase):
                 else:
                     self.assertLess(abs(found[name] - value) / value, 0.01)
 
+
+
+class ModelRuns(ModelCase):
     def test_step_matches_the_closed_form_of_the_fitted_loop(self):
         # samples at t are the response at t - 2 dt, one step late each way
         loop = closed_loop(700.0, 12e3, 15e6, -250e6, 2.0)
@@ -213,19 +218,27 @@ class ModelRuns(unittest.TestCase):
         self.assertLess(worst, 1e-5)
 
 
+    def test_missing_or_garbled_parameters_fail(self):
+        gains = linear_loop()
+        short = [dict(gains[0]), gains[1]]
+        del short[0]["cm_out"]
+        wrong = [dict(gains[0]), gains[1]]
+        wrong[0]["cm_gain"] = wrong[0]["cm_gain"][:2]
+        for label, broken in (("missing", short), ("wrong_count", wrong)):
+            with self.subTest(case=label):
+                with self.assertRaises(model.BenchError):
+                    Builds.run("icarus", 0.2, broken, f"broken_{label}", "+mode=step")
+        with self.assertRaises(model.BenchError):
+            model.run_model(Builds.folder, Builds.builds[("icarus", 0.2)], "no_file", ["+mode=step", "+params=/nonexistent"])
 
-class CornerParameters(unittest.TestCase):
+class CornerParameters(ModelCase):
     """The model on the parameters of its block runs at tt and at ff, 105 C, 1.08 V, on a CM grid of half the
     bench's spacing, written by `make model-cases`."""
 
     @classmethod
     def setUpClass(cls):
-        Builds.build()
+        super().setUpClass()
         cls.corners = {corner: model.read_parameters(CASES / f"model_{corner}.txt") for corner in ("tt", "ff_hot_low")}
-
-    step_figures = ModelRuns.step_figures
-    record_figures = ModelRuns.record_figures
-    assertWithinOnePercent = ModelRuns.assertWithinOnePercent
 
     def test_icarus_and_verilator_agree(self):
         gains = self.corners["tt"]
@@ -256,19 +269,6 @@ class CornerParameters(unittest.TestCase):
                 found = self.record_figures(100.0, coarse(gains), f"{corner}_coarse")
                 finer = self.record_figures(100.0, gains, f"{corner}_fine")
                 self.assertWithinOnePercent(found, finer)
-
-    def test_missing_or_garbled_parameters_fail(self):
-        gains = linear_loop()
-        short = [dict(gains[0]), gains[1]]
-        del short[0]["cm_out"]
-        wrong = [dict(gains[0]), gains[1]]
-        wrong[0]["cm_gain"] = wrong[0]["cm_gain"][:2]
-        for label, broken in (("missing", short), ("wrong_count", wrong)):
-            with self.subTest(case=label):
-                with self.assertRaises(model.BenchError):
-                    Builds.run("icarus", 0.2, broken, f"broken_{label}", "+mode=step")
-        with self.assertRaises(model.BenchError):
-            model.run_model(Builds.folder, Builds.builds[("icarus", 0.2)], "no_file", ["+mode=step", "+params=/nonexistent"])
 
 
 class Lint(unittest.TestCase):
