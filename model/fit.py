@@ -36,6 +36,28 @@ def solve(matrix, vector):
     return out
 
 
+def complex_least_squares(rows, targets):
+    """Real unknowns x that best meet sum(row[i] x[i]) = target for complex rows and targets, real and imaginary
+    parts alike, by the normal equations."""
+    n = len(rows[0])
+    normal = [[0.0] * n for _ in range(n)]
+    right = [0.0] * n
+    for row, target in zip(rows, targets):
+        for part in (lambda x: x.real, lambda x: x.imag):
+            r = [part(x) for x in row]
+            y = part(target)
+            for i in range(n):
+                right[i] += r[i] * y
+                for j in range(n):
+                    normal[i][j] += r[i] * r[j]
+    return solve(normal, right)
+
+
+def poles(a1, a2):
+    """Roots of 1 + a1 s + a2 s^2."""
+    return [(-a1 + sign * cmath.sqrt(a1 * a1 - 4 * a2)) / (2 * a2) for sign in (1, -1)]
+
+
 def fit_rational(freqs, gains, low, high, iterations=12):
     """(b0 + b1 s) / (1 + a1 s + a2 s^2) fitted between `low` and `high` by Sanathanan-Koerner iteration, with s in
     rad/s; returns (b0, b1, a1, a2). The poles may be complex."""
@@ -46,19 +68,9 @@ def fit_rational(freqs, gains, low, high, iterations=12):
     weights = [1.0] * len(points)
     for _ in range(iterations):
         # G (1 + a1 s + a2 s^2) = b0 + b1 s, linear in a1 a2 b0 b1
-        normal = [[0.0] * 4 for _ in range(4)]
-        right = [0.0] * 4
-        for (s, g), w in zip(points, weights):
-            row = [g * s / w, g * s * s / w, -1 / w, -s / w]
-            target = -g / w
-            for part in (lambda x: x.real, lambda x: x.imag):
-                r = [part(x) for x in row]
-                y = part(target)
-                for i in range(4):
-                    right[i] += r[i] * y
-                    for j in range(4):
-                        normal[i][j] += r[i] * r[j]
-        a1, a2, b0, b1 = solve(normal, right)
+        weighted = list(zip(points, weights))
+        a1, a2, b0, b1 = complex_least_squares([[g * s / w, g * s * s / w, -1 / w, -s / w] for (s, g), w in weighted],
+                                               [-g / w for (s, g), w in weighted])
         weights = [abs(1 + a1 * s + a2 * s * s) * abs(g) for s, g in points]
     return b0, b1 / scale, a1 / scale, a2 / scale ** 2
 
@@ -67,7 +79,7 @@ def fit_two_poles_one_zero(freqs, gains, top):
     """T(s) = T0 (1 + s/z) / ((1 + s/p1)(1 + s/p2)) fitted below `top`. Frequencies in Hz; z is negative for a
     zero in the right half-plane."""
     b0, b1, a1, a2 = fit_rational(freqs, gains, 0.0, top)
-    roots = [(-a1 + sign * cmath.sqrt(a1 * a1 - 4 * a2)) / (2 * a2) for sign in (1, -1)]
+    roots = poles(a1, a2)
     if any(abs(r.imag) > 1e-6 * abs(r) for r in roots):
         raise FitError("the fit found complex poles")
     if b1 == 0:
@@ -92,26 +104,13 @@ def stable_rational(freqs, gains, low, high):
         return b0, b1, a1, a2
     if a2 == 0:
         raise FitError("the fit found one pole where two were asked")
-    roots = [(-a1 + sign * cmath.sqrt(a1 * a1 - 4 * a2)) / (2 * a2) for sign in (1, -1)]
-    roots = [complex(-abs(r.real), r.imag) for r in roots]
+    roots = [complex(-abs(r.real), r.imag) for r in poles(a1, a2)]
     a2 = (1 / (roots[0] * roots[1])).real
     a1 = (-(roots[0] + roots[1]) / (roots[0] * roots[1])).real
 
     # G (1 + a1 s + a2 s^2) = b0 + b1 s with the denominator fixed: two unknowns
-    normal = [[0.0, 0.0], [0.0, 0.0]]
-    right = [0.0, 0.0]
-    for f, g in zip(freqs, gains):
-        if low <= f <= high:
-            s = 2j * math.pi * f
-            target = g * (1 + a1 * s + a2 * s * s)
-            for part in (lambda x: x.real, lambda x: x.imag):
-                r = (part(1 + 0j), part(s))
-                y = part(target)
-                for i in range(2):
-                    right[i] += r[i] * y
-                    for j in range(2):
-                        normal[i][j] += r[i] * r[j]
-    b0, b1 = solve(normal, right)
+    band = [(2j * math.pi * f, g) for f, g in zip(freqs, gains) if low <= f <= high]
+    b0, b1 = complex_least_squares([[1 + 0j, s] for s, _ in band], [g * (1 + a1 * s + a2 * s * s) for s, g in band])
     return b0, b1, a1, a2
 
 
