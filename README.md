@@ -311,9 +311,10 @@ The model's own tests (tests/test_model.py, in `make unit`) hold it to:
 | Lint | model and testbench under `verilator --lint-only -Wall`, no warning |
 
 The parameter sets of tt and of ff_hot_low are in tests/cases/, written by `make model-cases` from the
-model bench on half the CM grid. In the last run of the tests the step size moved no settling time by more
-than 0.2% and no THD by more than 0.004 dB, and the half grid moved settling by 0.93% at worst (ff_hot_low,
-gain 4, cm 0.25) and THD by 0.02 dB.
+model bench on half the CM grid. In a run of the tests on 2026-12-26 (the model of commit f893d3b, with its
+figures printed), all model figures, the step size moved no settling time by more than 0.2% and no THD by
+more than 0.004 dB, and the half grid moved settling by 0.93% at worst (ff_hot_low, gain 4, cm 0.25) and
+THD by 0.02 dB.
 
 ## Planted faults
 
