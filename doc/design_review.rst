@@ -569,3 +569,23 @@ One change goes beyond the plan: the model adds the closed loop's direct transmi
 fitted from a closed-loop AC block run, because the loop-gain fit alone left the model's gain-4 step ending
 one lobe early at tt and fast_hot (17.4% and 18.1% against the 15% row). It changes the model, not the
 circuit, and was not reviewed separately (doc/notes/model-gain-4-step-and-the-direct-term.md).
+
+The documents on step settling
+------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - D1
+     - Settling figures from blocks joined by estimated wire loads left unsaid that the drawn top cell
+       settles later, and that gain 4 misses there with fingers apart, where the fringe, not junction
+       capacitance, differs.
+     - serious
+     - Documents corrected.
+     - Read.

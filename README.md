@@ -32,7 +32,9 @@ The figures below come from `signoff run` (signoff 1.6c) of every configuration 
 clone of commit f893d3b on 2026-12-26, the runs that `.ci/run` makes through `make test`.
 signoff/haarfa.toml met all 50 of its rows and caught its three planted faults. Every row simulates each of
 the six blocks from its extracted layout (capacitance only, the fingers of each device merged by
-layout/merge.py), with the wires between the blocks estimated from the top layout. The corners are tt
+layout/merge.py), joined by wires estimated from the top layout. The drawn top cell extracted flat, its
+fingers merged, settles later than the settling row gives, most in gain 2 at fast_hot with the source CM at
+0 V, and within 250 ns, so an ADC's acquisition time is set from the 250 ns limit. The corners are tt
 (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, rppd and MIM high) and fast_hot (ff, 1.32 V, 105 C, rppd and
 MIM low), and cm is the source common mode as a fraction of VDD. Offset and CMRR are 30 fixed-seed
 mismatch samples at tt.
@@ -242,8 +244,9 @@ whole amplifier is 1236.2 x 517.7 um (0.640 mm2), of which the six blocks take 0
 The rows of signoff/haarfa.toml simulate each block from its extraction with the fingers of every device
 merged back into one (`make netlists`, layout/merge.py), because Magic lists each finger as a transistor of
 its own and the benches ran four times slower on that. signoff still extracts every layout and matches the
-merged netlist against its schematic. The two forms differ in the drain junction capacitance of the large
-devices, as doc/notes/extracted-fingers-slow-the-benches.md sets out.
+merged netlist against its schematic. The two forms differ in the outer fringe capacitance, which the kit's
+model divides by ng, so that each finger listed as a device of its own carries a whole single-finger
+device's, as doc/notes/extracted-fingers-slow-the-benches.md sets out.
 
 ## Model
 

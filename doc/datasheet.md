@@ -40,9 +40,11 @@ offset.
 
 Every figure below is from `signoff run` of every configuration in a fresh clone of commit f893d3b on
 2026-12-26 (signoff 1.6c; signoff/haarfa.toml SIGNOFF PASS), unless the text says otherwise. Every row
-simulates the whole amplifier extracted: each of the six blocks from its own layout (capacitance only, the
-fingers of each device merged into one as the kit's ng form has them), and the wires between the blocks
-as capacitors estimated from the top layout's lengths. "Model" means the
+simulates the whole amplifier with its blocks extracted: each of the six blocks from its own layout
+(capacitance only, the fingers of each device merged into one as the kit's ng form has them), joined by
+wires estimated as capacitors from the top layout's lengths. The drawn top cell extracted flat, its
+fingers merged, settles later than the settling row gives, most in gain 2 at fast_hot with the source CM at
+0 V, and within 250 ns, so an ADC's acquisition time is set from the 250 ns limit. "Model" means the
 real-number model, whose parameters the model bench takes from block runs of that same circuit at the same
 corner, in both gains. Typical is tt with the source CM at VDD/2 where the row sweeps the CM,
 worst is over tt, slow_cold (ss, 1.08 V, -40 C) and fast_hot (ff, 1.32 V, 105 C) and the source CMs 0,
@@ -84,10 +86,14 @@ The rows from the power-down supply current onwards, but the last, are the proje
 gain 4 is printed and no row holds it. The last row is the drawn core's own
 configuration (signoff/haarfa_input.toml), with the same run's DRC (no error) and LVS (match). The gain-4
 settling is met with 15.2 ns to spare at slow_cold, cm 0, with the nulling resistor at 2 kOhm and Cc at
-4.4 pF (doc/notes/gain-4-settling-on-the-extracted-core.md). On Magic's finger-by-finger netlist, which
-carries more drain junction capacitance on the large devices than the kit's multi-finger form, the same
-step read 254.0 ns with 2 kOhm and 4.7 pF against 237.5 ns on the merged form
-(doc/notes/extracted-fingers-slow-the-benches.md); that netlist was not run with 4.4 pF.
+4.4 pF (doc/notes/gain-4-settling-on-the-extracted-core.md). Magic's finger-by-finger netlist lists each
+finger as a device of its own, so that the large devices carry more of the outer fringe capacitance, which
+the kit's model divides by ng, than in the kit's multi-finger form. On the blocks' netlists in that form the
+same step read 254.0 ns with 2 kOhm and 4.7 pF against 237.5 ns on the merged form
+(doc/notes/extracted-fingers-slow-the-benches.md). With 4.4 pF the gain-4 step on the drawn top cell's
+flat netlist in that form misses 250 ns at tt and fast_hot with the source CM at VDD, and at slow_cold and
+fast_hot at VDD/2. The rows are met in the kit's multi-finger form, which is how the PCells are drawn, so a
+netlist for simulation must have each device's fingers merged as the project's netlists do.
 
 At the six corner crossings (doc/crossings.md, `make crossings` on the same commit) the full-swing THD
 misses -70 dBc at 105 C and 1.08 V: -64.0 dBc at ff and -64.1 at fs in gain 2, -59.0 at both in gain 4,
@@ -97,7 +103,7 @@ across most of the room between its two cascodes. It is open in signoff/pending.
 degrees at worst, ss_cold_low_rlow) are met there.
 
 The model bench printed these settling times (0.1% of the 0.8 Vppd step, the worse of the two edges),
-transistors and model:
+transistors (blocks extracted and joined by estimated wire loads) and model:
 
 | Corner | Gain | cm 0 | cm 0.5 | cm 1 | Worst error |
 |---|---|---|---|---|---|

@@ -22,7 +22,7 @@ The extra tail current raised the gain-4 crossover by only 10 to 15% (4.6 to 5.5
 
 Not mended. The circuit stays as landed and settle_g4 is in signoff/pending with its best figure. The way that remains open is a model with the gate pole and the output pole apart, which follows gain 2's late lobes, so that a compensation that settles faster in both gains can be judged against it.
 
-Later, with every block drawn. The rows moved to the merged extraction of all six blocks, and with Rz at 2 kOhm the gain-4 step settled in 237.5 ns at worst (slow_cold, cm 0). The same step on Magic's finger-by-finger netlist read 254.0 ns; the two netlists differ in the drain junction capacitance of the large devices (extracted-fingers-slow-the-benches.md). The nulling resistor then went to 1.75 kOhm for the model's sake (model-settling-on-the-drawn-amplifier.md), which gives 247.2 ns at worst, met with 2.8 ns to spare.
+Later, with every block drawn. The rows moved to the merged extraction of all six blocks, and with Rz at 2 kOhm the gain-4 step settled in 237.5 ns at worst (slow_cold, cm 0). The same step on Magic's finger-by-finger netlist read 254.0 ns; the two netlists differ in the outer fringe capacitance, which the kit's model divides by ng, of the large devices (extracted-fingers-slow-the-benches.md). The nulling resistor then went to 1.75 kOhm for the model's sake (model-settling-on-the-drawn-amplifier.md), which gives 247.2 ns at worst, met with 2.8 ns to spare.
 
 Later still, at the crossings. `make crossings` on commit c6bcb84 read 257.3 ns at ff_hot_high_rhigh, cm 1: after a 5 mV overshoot near 178 ns the error decays with a time constant of about 43 ns, without a further lobe, and crosses the band at 257 ns. Attempts, each run of the step bench in gain 4 at ff_hot_high_rhigh and slow_cold, cm 0 and 1 (signoff sim, the variant written into the merged extraction and the schematic, 8 pF lag capacitor in place, 2026-12-25):
 
