@@ -45,12 +45,18 @@ CAPS = [("CSP", 26, "OUTP", "VOCM"), ("CSN", 26, "OUTN", "VOCM")]
 def build(path):
     block = Block("haarfa_cmfb", PORTS, PROBES)
 
+    # the diode's 22 um finger reaches past 20 um from the tie strip below, so it gets one above as well;
+    # that strip's pin stands between the diode's gate and drain stubs
     def amplifier_row(r):
         small_row(TAIL)(r)
         for name in PAIR_ROW:
             drain, gate = PAIR_NETS[name]
             r.mos("n", PAIR["w"], PAIR["l"], PAIR["ng"], drain, gate, "CT")
-        small_row(DIODE)(r)
+        x0 = r.x + 1.0
+        small_row(DIODE[:1])(r)
+        _, _, w, l, _, _, _, _ = DIODE[0]
+        r.tap("n", x0, x0 + l + 0.76, r.y + w + 1.2, "VSS", x0 + 1.0)
+        small_row(DIODE[1:])(r)
 
     # second and fourth segments turned over, so that each inner node stays in one channel
     def resistor_row(r):

@@ -217,10 +217,10 @@ that the reviews of the plan found, with the run that covers each.
 ## Layout
 
 Every block is drawn by its own klayout.db script in layout/, from the kit's PCells, and layout/draw.py
-holds the drawing primitives that they share: devices side by side in rows, each pin on a Metal2 stub to
-one Metal3 track per net in the channel beside its row, tap strips under the rows, and the block's ports
-on labelled Metal4 trunks down its left edge. Matched devices are split into equal parts and placed in
-common-centroid or interdigitated order:
+holds the drawing primitives that they share: devices side by side in rows, each pin on a Metal2 stub to one
+Metal3 track per net in the channel beside its row, tap strips under the rows and above each finger that
+reaches more than 20 um from them, and the block's ports on labelled Metal4 trunks down its left edge.
+Matched devices are split into equal parts and placed in common-centroid or interdigitated order:
 
 | Block | Matching drawn |
 |---|---|
@@ -372,10 +372,16 @@ the PATH (`.ci/run` installs Icarus, Verilator and g++ from the distribution whe
 every failing item is listed in signoff/pending.
 
 `signoff` is a tool that this project needs: it is the sign-off. It runs the benches at every corner and
-with the mismatch samples, holds each figure to the specification, and runs DRC, LVS and extraction of
-every drawn block and of the top cell. Only a last line of `SIGNOFF PASS` means signed off; `SIGNOFF OPEN` means that every failing
-item is in signoff/pending. Its DRC runs the kit's full KLayout deck, which contains the latch-up rule LU.b
-and the wide-metal spacing rules, so the project has no DRC script of its own.
+with the mismatch samples, holds each figure to the specification, and runs DRC, LVS and extraction of every
+drawn block and of the top cell. Only a last line of `SIGNOFF PASS` means signed off; `SIGNOFF OPEN` means
+that every failing item is in signoff/pending. Its DRC runs the kit's full KLayout deck, with the wide-metal
+spacing rules, and its maximal deck, so the project has no DRC script of its own. The full deck's latch-up
+rule LU.b flags an N+ active region outside the N-well only when no part of it lies within 20 um of a
+substrate tie, while the rule asks it of every part, so the layout scripts place the ties for that
+themselves: a strip under each NMOS row and a short one above each device whose finger reaches further
+(doc/notes/diode-past-the-substrate-tie.md). No check in CI holds LU.b in that form; a one-off KLayout run
+of it on every part, outside the project, found no part out of reach in any block or in the top cell on
+2026-12-27.
 
 Longer runs, outside CI:
 
