@@ -483,8 +483,8 @@ The model in both gains and its speed
 
 The plan for the model (R31 to R48 of the plan's own list) was reviewed with the drawn amplifier, before the
 model was rebuilt. The rows below are the ones that the model in both gains, its exact stepping and its
-speed answer, with the runs that cover each: the fresh-clone CI run named in README.md (commit f893d3b,
-2026-12-26, every block extracted) and the model's own tests of the same commit. R32, R33, R36 to R39,
+speed answer, with the runs that cover each: the fresh-clone CI run of commit f893d3b (2026-12-26, every
+block extracted) and the model's own tests of the same commit. R32, R33, R36 to R39,
 R43 to R47, R49 and R50 belong to the source-CM and THD comparisons, the integrator's views and the
 floorplan, which are not built yet.
 

@@ -29,7 +29,7 @@ equal on both sides (dc bench of the run below, extracted amplifier).
 ## Results
 
 The figures below come from `signoff run` (signoff 1.6c) of every configuration in signoff/ in a fresh
-clone of commit f893d3b on 2026-12-26, the runs that `.ci/run` makes through `make test`.
+clone of commit 79c246d on 2026-12-27, the runs that `.ci/run` makes through `make test`.
 signoff/haarfa.toml met all 50 of its rows and caught its three planted faults. Every row simulates each of
 the six blocks from its extracted layout (capacitance only, the fingers of each device merged by
 layout/merge.py), joined by wires estimated from the top layout. The drawn top cell extracted flat, its
@@ -49,13 +49,13 @@ mismatch samples at tt.
 | Gain change over source CM 0 to VDD | at most 0.3% | 0.017% | 0.019% |
 | Phase margin, differential loop | at least 50 deg | 57.4 deg | 64.0 deg |
 | Phase margin, adapter loop | at least 50 deg | 63.3 deg | 59.4 deg |
-| Phase margin, output CM loop | at least 50 deg (own bound 55) | 64.4 deg | 64.5 deg |
+| Phase margin, output CM loop | at least 50 deg (own bound 55) | 64.3 deg | 64.4 deg |
 | Start-up after power-down | working | working | working |
 | Input noise at 100 kHz, source CM VDD, tt | at most 60 nV/rtHz | 46.6 nV/rtHz | 44.9 nV/rtHz |
 | Supply current at tt | at most 2 mA | 0.98 mA | 1.00 mA |
 | Supply current with PD high | at most 1 uA | 0.87 uA | 0.87 uA |
 | Current into either input pin with PD high | at most 1 uA | 0.82 uA | 0.82 uA |
-| Output CM against VDD/2 over the source-CM sweep | at most 10 mV | 3.4 mV | 3.4 mV |
+| Output CM against VDD/2 over the source-CM sweep | at most 10 mV | 3.5 mV | 3.4 mV |
 | Sink VDS - VDSAT at source CM 0 and VDD | at least 30 mV | 207, 38.8 mV | 207, 40.3 mV |
 | Least sink current at source CM 0 | at least 20 uA | 27.0 uA | 28.5 uA |
 | Recovery after a source-CM step of VDD | at most 1000 ns | 411 ns | 458 ns |
@@ -63,7 +63,7 @@ mismatch samples at tt.
 | Settling after a G4 edge into this gain, Vid 0.1 V | at most 1000 ns | 199.3 ns | 233.7 ns |
 | Model against transistors, 0.1% settling | at most 15% | 5.3% | 2.4% |
 | THD, source CM swept rail to rail, model (stretch for gain 2) | at most -70 dBc | -81.4 dBc | -75.9 dBc (printed, no row) |
-| Model speed on the full-swing record, CPU time against the transistors' (stretch) | at least 1000 times | 7007 times at tt | |
+| Model speed on the full-swing record, CPU time against the transistors' (stretch) | at least 1000 times | 8962 times at tt | |
 
 The rows from the power-down currents on, the 55-degree bound of the CM loop, every gain-4 row and the
 model's speed are the project's own. The full table that signoff printed:
@@ -73,56 +73,56 @@ model's speed are the project's own. The full table that signoff printed:
 | Closed-loop differential gain at typical, 1 kOhm sources included | at least 1.99, at most 2.01 | 1.9977 | V/V | tt cm=1 | 1.9977 | 1.9979 | met |
 | Closed-loop differential gain at every corner, 1 kOhm sources included | at least 1.9, at most 2.1 | 1.9585 | V/V | fast_hot cm=1 | 1.9585 | 2.032 | met |
 | 0.1% settling of a 0.8 Vppd output step | at most 250 | 184.17 | ns | fast_hot cm=1 | 143.9 | 184.17 | met |
-| Input offset sigma, source common mode 0 V | at most 2 | 0.76251 | mV | tt, sigma of 30 samples | 0.76251 | 0.76251 | met |
-| Input offset sigma, source common mode VDD/2 | at most 2 | 0.71116 | mV | tt, sigma of 30 samples | 0.71116 | 0.71116 | met |
-| Input offset sigma, source common mode VDD | at most 3.5 | 0.73701 | mV | tt, sigma of 30 samples | 0.73701 | 0.73701 | met |
-| Input offset sigma at VDD/2, stretch | at most 1 | 0.71116 | mV | tt, sigma of 30 samples | 0.71116 | 0.71116 | met (stretch) |
-| DC CMRR, source common mode 0 V to VDD, each of 30 samples | at least 48 | 56.541 | dB | tt sample 11 | 56.541 | 92.159 | met |
-| Closed-loop gain change, peak to peak, source common mode 0 V to VDD | at most 0.3 | 0.016519 | % | slow_cold | 0.0089389 | 0.016519 | met |
+| Input offset sigma, source common mode 0 V | at most 2 | 0.76249 | mV | tt, sigma of 30 samples | 0.76249 | 0.76249 | met |
+| Input offset sigma, source common mode VDD/2 | at most 2 | 0.7113 | mV | tt, sigma of 30 samples | 0.7113 | 0.7113 | met |
+| Input offset sigma, source common mode VDD | at most 3.5 | 0.73706 | mV | tt, sigma of 30 samples | 0.73706 | 0.73706 | met |
+| Input offset sigma at VDD/2, stretch | at most 1 | 0.7113 | mV | tt, sigma of 30 samples | 0.7113 | 0.7113 | met (stretch) |
+| DC CMRR, source common mode 0 V to VDD, each of 30 samples | at least 48 | 56.546 | dB | tt sample 11 | 56.546 | 92.076 | met |
+| Closed-loop gain change, peak to peak, source common mode 0 V to VDD | at most 0.3 | 0.016521 | % | slow_cold | 0.0089388 | 0.016521 | met |
 | Phase margin of the differential loop | at least 50 | 57.425 | deg | fast_hot cm=0 | 57.425 | 67.202 | met |
-| Phase margin of the input common-mode adapter loop, 1 kOhm sources | at least 50 | 63.293 | deg | slow_cold cm=0.5 | 63.293 | 88.746 | met |
-| Phase margin of the output common-mode loop | at least 50 | 64.373 | deg | slow_cold cm=0 | 64.373 | 66.877 | met |
+| Phase margin of the input common-mode adapter loop, 1 kOhm sources | at least 50 | 63.292 | deg | slow_cold cm=0.5 | 63.292 | 88.746 | met |
+| Phase margin of the output common-mode loop | at least 50 | 64.336 | deg | slow_cold cm=0 | 64.336 | 66.838 | met |
 | Working point reached after power-down is released, no stuck state | at least 1 | 1 |  | tt cm=0 | 1 | 1 | met |
 | Input noise at 100 kHz, source common mode VDD, 1 kOhm sources included | at most 60 | 46.556 | nV/rtHz | tt cm=1 | 46.556 | 46.556 | met |
 | Supply current at 1.2 V, 27 C, source common mode VDD | at most 2 | 0.98416 | mA | tt cm=1 | 0.98416 | 0.98416 | met |
-| Model against transistors, 0.1% settling time | at most 15 | 5.2632 | % | slow_cold | 0.62692 | 5.2632 | met |
+| Model against transistors, 0.1% settling time | at most 15 | 5.2632 | % | slow_cold | 0.6269 | 5.2632 | met |
 | THD, 1.6 Vppd at 10 kHz, source common mode swept rail to rail, model | at most -70 | -81.371 | dBc | slow_cold | -85.691 | -81.371 | met (stretch) |
-| Supply current with PD high | at most 1 | 0.87118 | uA | fast_hot cm=0 | 0.00012309 | 0.87118 | met |
-| Current into either input pin with PD high | at most 1 | 0.82366 | uA | fast_hot cm=1 | 1.4752e-05 | 0.82366 | met |
-| Output common mode against VDD/2, worst over the source common-mode sweep | at most 10 | 3.4317 | mV | slow_cold | 1.7558 | 3.4317 | met |
+| Supply current with PD high | at most 1 | 0.87118 | uA | fast_hot cm=0 | 0.00012315 | 0.87118 | met |
+| Current into either input pin with PD high | at most 1 | 0.82366 | uA | fast_hot cm=1 | 1.4823e-05 | 0.82366 | met |
+| Output common mode against VDD/2, worst over the source common-mode sweep | at most 10 | 3.477 | mV | slow_cold | 1.7558 | 3.477 | met |
 | VDS - VDSAT of the adapter sinks, source common mode 0 V | at least 30 | 206.9 | mV | fast_hot | 206.9 | 267.88 | met |
 | VDS - VDSAT of the adapter sinks, source common mode VDD | at least 30 | 38.751 | mV | fast_hot | 38.751 | 122.69 | met |
-| Least adapter sink current, source common mode 0 V | at least 20 | 27.027 | uA | slow_cold | 27.027 | 50.571 | met |
+| Least adapter sink current, source common mode 0 V | at least 20 | 27.024 | uA | slow_cold | 27.024 | 50.571 | met |
 | Recovery to 0.2 mV of Vod after a source-CM step of VDD in 10 ns, the worse edge | at most 1000 | 411.4 | ns | fast_hot | 309.55 | 411.4 | met |
 | THD, 1.6 Vppd at 10 kHz, source common mode held fixed, transistors | at most -70 | -79.494 | dBc | slow_cold cm=1 | -85.899 | -79.494 | met |
-| Phase margin of the output common-mode loop, the design's own bound | at least 55 | 64.373 | deg | slow_cold cm=0 | 64.373 | 66.877 | met |
+| Phase margin of the output common-mode loop, the design's own bound | at least 55 | 64.336 | deg | slow_cold cm=0 | 64.336 | 66.838 | met |
 | Closed-loop differential gain at typical in gain 4, 1 kOhm sources included | at least 3.98, at most 4.02 | 3.9934 | V/V | tt cm=0.5 g4=1 | 3.9934 | 3.9935 | met |
 | Closed-loop differential gain at every corner in gain 4, 1 kOhm sources included | at least 3.8, at most 4.2 | 3.8656 | V/V | fast_hot cm=0 g4=1 | 3.8656 | 4.1081 | met |
 | 0.1% settling of a 0.8 Vppd output step in gain 4 | at most 250 | 234.79 | ns | slow_cold cm=0 g4=1 | 186.57 | 234.79 | met |
-| Input offset sigma in gain 4, source common mode 0 V | at most 2 | 0.72701 | mV | tt g4=1, sigma of 30 samples | 0.72701 | 0.72701 | met |
-| Input offset sigma in gain 4, source common mode VDD/2 | at most 2 | 0.65994 | mV | tt g4=1, sigma of 30 samples | 0.65994 | 0.65994 | met |
-| Input offset sigma in gain 4, source common mode VDD | at most 3.5 | 0.73594 | mV | tt g4=1, sigma of 30 samples | 0.73594 | 0.73594 | met |
-| DC CMRR in gain 4, source common mode 0 V to VDD, each of 30 samples | at least 48 | 53.887 | dB | tt g4=1 sample 11 | 53.887 | 90.686 | met |
-| Closed-loop gain change in gain 4, peak to peak, source common mode 0 V to VDD | at most 0.3 | 0.019451 | % | slow_cold g4=1 | 0.0027611 | 0.019451 | met |
+| Input offset sigma in gain 4, source common mode 0 V | at most 2 | 0.72694 | mV | tt g4=1, sigma of 30 samples | 0.72694 | 0.72694 | met |
+| Input offset sigma in gain 4, source common mode VDD/2 | at most 2 | 0.65998 | mV | tt g4=1, sigma of 30 samples | 0.65998 | 0.65998 | met |
+| Input offset sigma in gain 4, source common mode VDD | at most 3.5 | 0.73595 | mV | tt g4=1, sigma of 30 samples | 0.73595 | 0.73595 | met |
+| DC CMRR in gain 4, source common mode 0 V to VDD, each of 30 samples | at least 48 | 53.888 | dB | tt g4=1 sample 11 | 53.888 | 90.668 | met |
+| Closed-loop gain change in gain 4, peak to peak, source common mode 0 V to VDD | at most 0.3 | 0.019453 | % | slow_cold g4=1 | 0.0027612 | 0.019453 | met |
 | Phase margin of the differential loop in gain 4 | at least 50 | 64.036 | deg | fast_hot cm=0 g4=1 | 64.036 | 70.974 | met |
-| Phase margin of the input common-mode adapter loop in gain 4, 1 kOhm sources | at least 50 | 59.384 | deg | slow_cold cm=0.5 g4=1 | 59.384 | 85.071 | met |
-| Phase margin of the output common-mode loop in gain 4 | at least 50 | 64.451 | deg | slow_cold cm=0 g4=1 | 64.451 | 66.333 | met |
-| Phase margin of the output common-mode loop in gain 4, the design's own bound | at least 55 | 64.451 | deg | slow_cold cm=0 g4=1 | 64.451 | 66.333 | met |
+| Phase margin of the input common-mode adapter loop in gain 4, 1 kOhm sources | at least 50 | 59.383 | deg | slow_cold cm=0.5 g4=1 | 59.383 | 85.072 | met |
+| Phase margin of the output common-mode loop in gain 4 | at least 50 | 64.414 | deg | slow_cold cm=0 g4=1 | 64.414 | 66.293 | met |
+| Phase margin of the output common-mode loop in gain 4, the design's own bound | at least 55 | 64.414 | deg | slow_cold cm=0 g4=1 | 64.414 | 66.293 | met |
 | Working point reached after power-down is released in gain 4, no stuck state | at least 1 | 1 |  | tt cm=0 g4=1 | 1 | 1 | met |
 | Input noise at 100 kHz in gain 4, source common mode VDD, 1 kOhm sources included | at most 60 | 44.851 | nV/rtHz | tt cm=1 g4=1 | 44.851 | 44.851 | met |
 | Supply current in gain 4 at 1.2 V, 27 C, source common mode VDD | at most 2 | 1.0036 | mA | tt cm=1 g4=1 | 1.0036 | 1.0036 | met |
-| Supply current with PD high and G4 high | at most 1 | 0.86657 | uA | fast_hot cm=0 g4=1 | 0.00012347 | 0.86657 | met |
-| Current into either input pin with PD high and G4 high | at most 1 | 0.82452 | uA | fast_hot cm=1 g4=1 | 8.7039e-05 | 0.82452 | met |
-| Output common mode against VDD/2 in gain 4, worst over the source common-mode sweep | at most 10 | 3.4369 | mV | slow_cold g4=1 | 1.7638 | 3.4369 | met |
+| Supply current with PD high and G4 high | at most 1 | 0.86657 | uA | fast_hot cm=0 g4=1 | 0.00012269 | 0.86657 | met |
+| Current into either input pin with PD high and G4 high | at most 1 | 0.82452 | uA | fast_hot cm=1 g4=1 | 1.4774e-05 | 0.82452 | met |
+| Output common mode against VDD/2 in gain 4, worst over the source common-mode sweep | at most 10 | 3.4368 | mV | slow_cold g4=1 | 1.7638 | 3.4368 | met |
 | VDS - VDSAT of the adapter sinks in gain 4, source common mode 0 V | at least 30 | 207.32 | mV | fast_hot g4=1 | 207.32 | 266.69 | met |
 | VDS - VDSAT of the adapter sinks in gain 4, source common mode VDD | at least 30 | 40.293 | mV | fast_hot g4=1 | 40.293 | 120.22 | met |
 | Least adapter sink current in gain 4, source common mode 0 V | at least 20 | 28.526 | uA | slow_cold g4=1 | 28.526 | 47.899 | met |
-| Recovery to 0.2 mV of Vod in gain 4 after a source-CM step of VDD in 10 ns, the worse edge | at most 1000 | 458.09 | ns | fast_hot g4=1 | 384.18 | 458.09 | met |
+| Recovery to 0.2 mV of Vod in gain 4 after a source-CM step of VDD in 10 ns, the worse edge | at most 1000 | 458.11 | ns | fast_hot g4=1 | 384.19 | 458.11 | met |
 | THD in gain 4, 1.6 Vppd at 10 kHz, source common mode held fixed, transistors | at most -70 | -73.385 | dBc | slow_cold cm=1 g4=1 | -82.392 | -73.385 | met |
-| Model against transistors in gain 4, 0.1% settling time | at most 15 | 2.4236 | % | slow_cold | 0.69352 | 2.4236 | met |
-| Settling to 0.1% of the new Vod after G4 rises or falls, Vid 0.1 V, the worse edge | at most 1000 | 233.75 | ns | tt cm=0 | 159.05 | 233.75 | met |
+| Model against transistors in gain 4, 0.1% settling time | at most 15 | 2.4235 | % | slow_cold | 0.69357 | 2.4235 | met |
+| Settling to 0.1% of the new Vod after G4 rises or falls, Vid 0.1 V, the worse edge | at most 1000 | 233.75 | ns | tt cm=0 | 159.06 | 233.75 | met |
 | Gain and output CM right before and after each G4 edge, no stuck state | at least 1 | 1 |  | tt cm=0 | 1 | 1 | met |
-| Model against transistors, CPU time per simulated ms of the fixed-CM full-swing record, as a ratio | at least 1000 | 7007.4 |  | tt | 7007.4 | 7007.4 | met (stretch) |
+| Model against transistors, CPU time per simulated ms of the fixed-CM full-swing record, as a ratio | at least 1000 | 8961.6 |  | tt | 8961.6 | 8961.6 | met (stretch) |
 
 signoff/pending holds two rows. One is the project's own item at the corner crossings, which no
 configuration of CI runs (doc/crossings.md, `make crossings` on the same commit): the full-swing THD at the
@@ -137,7 +137,7 @@ row moved the VBN copies of the other blocks, which sit at 0.05 to 0.83 V of VDS
 start-up or most of the output CM error's margin, so none was kept and the row stays open with the drawn
 figures.
 
-The stretch offset row at VDD/2 reads 0.72 mV. A sigma from 30 samples carries about 13% of statistical
+The stretch offset row at VDD/2 reads 0.71 mV. A sigma from 30 samples carries about 13% of statistical
 uncertainty, and every change of the netlist deals the fixed seeds to the devices afresh.
 
 Each drawn block has its own configuration with DRC, LVS and one row on the block alone, and the top cell
@@ -150,7 +150,7 @@ of them passed DRC with no error and matched in LVS in the same runs:
 | haarfa_input | 528.1 x 462.7 um | offset sigma of the input stage alone at the source | at most 1.41 mV | 0.77 mV (tt, cm 0.5) | 0.64 to 0.77 mV (tt, cm 0 and 0.5) | PASS |
 | haarfa_fold | 155.6 x 302.9 um | differential transimpedance at O1 | at least 250 kOhm | 609 kOhm (fast_hot) | 609 to 779 kOhm | PASS |
 | haarfa_out | 104.2 x 124.8 um | DC gain of one stage at OUT = VDD/2 | at least 6 V/V | 8.48 V/V (fast_hot) | 8.48 to 10.364 V/V | PASS |
-| haarfa_cmfb | 122.7 x 169.7 um | output CM shift that undoes a 0.4 V a side swing, sigma of 30 samples | at most 0.96 mV | 0.407 mV (slow_cold) | 0.407 mV at each corner | PASS |
+| haarfa_cmfb | 122.7 x 172.3 um | output CM shift that undoes a 0.4 V a side swing, sigma of 30 samples | at most 0.96 mV | 0.349 mV (slow_cold) | 0.349 mV at each corner | PASS |
 | haarfa_bias | 177.5 x 88.3 um | one 10 uA unit on VBP and on VBN, drain at VDD/2 | 9.3 to 10.7 uA | 11.43 uA (fast_hot, VBN) | 9.92 to 11.43 uA | OPEN |
 | haarfa_top | 1236.2 x 517.7 um | closed-loop gain at tt, the whole amplifier extracted flat | 1.99 to 2.01 V/V | 1.9977 (cm 1) | 1.9977 to 1.9979 | PASS |
 
@@ -297,8 +297,8 @@ tt the bench also runs the swing bench's record (three periods of 1.6 Vppd at 10
 2) on the transistors and on the model: the THD read -84.7 dBc on transistors and -85.4 dBc on the model.
 That record is also the speed benchmark. Each simulator's time is its child process's CPU seconds per
 simulated ms, the build left out, and the model's is taken on 1000 periods of the same stimulus so that
-process start does not count. In the run above the transistors took 45.1 s per ms and the model 6.4 ms per
-ms, a ratio of 7007 (the stretch row model_speed, which gates nothing). The same bench on an idle machine
+process start does not count. In the run above the transistors took 68.5 s per ms and the model 7.6 ms per
+ms, a ratio of 8962 (the stretch row model_speed, which gates nothing). The same bench on an idle machine
 read 9615. Built in Icarus at the same 100 ns step, the model took 1.85 s per ms on that record, about 24
 times the transistors, so the long records run under Verilator.
 
@@ -380,8 +380,8 @@ rule LU.b flags an N+ active region outside the N-well only when no part of it l
 substrate tie, while the rule asks it of every part, so the layout scripts place the ties for that
 themselves: a strip under each NMOS row and a short one above each device whose finger reaches further
 (doc/notes/diode-past-the-substrate-tie.md). No check in CI holds LU.b in that form; a one-off KLayout run
-of it on every part, outside the project, found no part out of reach in any block or in the top cell on
-2026-12-27.
+of it on every part, outside the project, found no part out of reach in any block or in the top cell of
+commit 79c246d (2026-12-27).
 
 Longer runs, outside CI:
 

@@ -38,8 +38,8 @@ offset.
 
 ## Electrical characteristics
 
-Every figure below is from `signoff run` of every configuration in a fresh clone of commit f893d3b on
-2026-12-26 (signoff 1.6c; signoff/haarfa.toml SIGNOFF PASS), unless the text says otherwise. Every row
+Every figure below is from `signoff run` of every configuration in a fresh clone of commit 79c246d on
+2026-12-27 (signoff 1.6c; signoff/haarfa.toml SIGNOFF PASS), unless the text says otherwise. Every row
 simulates the whole amplifier with its blocks extracted: each of the six blocks from its own layout
 (capacitance only, the fingers of each device merged into one as the kit's ng form has them), joined by
 wires estimated as capacitors from the top layout's lengths. The drawn top cell extracted flat, its
@@ -63,16 +63,16 @@ VDD/2 and VDD that the row names. Mismatch rows are 30 fixed-seed samples at tt.
 | Gain change over source CM 0 V to VDD | at most 0.3% | 0.009% | 0.017% | 0.003% | 0.019% | slow_cold / slow_cold | dc |
 | Phase margin, differential loop | at least 50 deg | 61.4 deg | 57.4 deg | 66.8 deg | 64.0 deg | fast_hot cm 0 / fast_hot cm 0 | loops |
 | Phase margin, adapter loop | at least 50 deg | 67.2 deg | 63.3 deg | 63.1 deg | 59.4 deg | slow_cold cm 0.5 / slow_cold cm 0.5 | loops |
-| Phase margin, output CM loop | at least 50 deg, own bound 55 | 65.5 deg | 64.4 deg | 65.5 deg | 64.5 deg | slow_cold cm 0 / slow_cold cm 0 | loops |
+| Phase margin, output CM loop | at least 50 deg, own bound 55 | 65.5 deg | 64.3 deg | 65.4 deg | 64.4 deg | slow_cold cm 0 / slow_cold cm 0 | loops |
 | Start-up after power-down | working | working | working | working | working | every corner and CM | startup |
 | Input noise at 100 kHz, source CM VDD | at most 60 nV/rtHz | 46.6 nV/rtHz | | 44.9 nV/rtHz | | tt only | noise |
 | Supply current, 1.2 V, 27 C | at most 2 mA | 0.98 mA | | 1.00 mA | | tt only | supply |
 | Model against transistors, 0.1% settling | at most 15% | 3.1% | 5.3% | 0.7% | 2.4% | slow_cold / slow_cold | model |
 | THD, 1.6 Vppd at 10 kHz, CM swept (stretch in gain 2) | at most -70 dBc | -85.7 dBc | -81.4 dBc | -81.4 dBc | -75.9 dBc | slow_cold / slow_cold | model |
-| Model speed, CPU time on the full-swing record (stretch) | at least 1000 times the transistors | 7007 times | | | | tt only | model |
+| Model speed, CPU time on the full-swing record (stretch) | at least 1000 times the transistors | 8962 times | | | | tt only | model |
 | Supply current with PD high | at most 1 uA | 0.006 uA | 0.87 uA | 0.006 uA | 0.87 uA | fast_hot cm 0 | startup |
 | Current into either input pin, PD high | at most 1 uA | 0.009 uA | 0.82 uA | 0.009 uA | 0.82 uA | fast_hot cm 1 | startup |
-| Output CM against VDD/2, over the CM sweep | at most 10 mV | 1.8 mV | 3.4 mV | 1.8 mV | 3.4 mV | slow_cold | dc |
+| Output CM against VDD/2, over the CM sweep | at most 10 mV | 1.8 mV | 3.5 mV | 1.8 mV | 3.4 mV | slow_cold | dc |
 | Sink VDS - VDSAT, source CM 0 V | at least 30 mV | 242 mV | 207 mV | 243 mV | 207 mV | fast_hot | dc |
 | Sink VDS - VDSAT, source CM VDD | at least 30 mV | 81 mV | 38.8 mV | 80 mV | 40.3 mV | fast_hot | dc |
 | Least sink current, source CM 0 V | at least 20 uA | 38.5 uA | 27.0 uA | 38.4 uA | 28.5 uA | slow_cold | dc |
@@ -142,8 +142,8 @@ network's direct transmission to the outputs, the adapter's holding range and cr
 loop as one pole at its crossover. It leaves out the mismatch offset, noise, any distortion of the gain
 network, the adapter's error at Vod during a source-CM step, and the output CM loop's two paths and their
 limits. Its settling agreement is in the table above, and its speed in the last row of the characteristics:
-on the swing bench's record at tt the transistors took 45.1 CPU seconds per simulated ms and the model, in
-Verilator, 6.4 ms. On the same record at tt, source CM VDD, gain 2, the transistors read -84.7 dBc and the
+on the swing bench's record at tt the transistors took 68.5 CPU seconds per simulated ms and the model, in
+Verilator, 7.6 ms. On the same record at tt, source CM VDD, gain 2, the transistors read -84.7 dBc and the
 model -85.4 dBc.
 
 The model bench fits the differential loop gain from 1 kHz to three times its crossover with
@@ -221,7 +221,7 @@ drive both sides through exactly 1 kOhm, so no row includes it.
 ### CMRR
 
 With no mismatch the offset does not move over the source CM: the dc bench at tt without samples (the run
-above) printed 186.1 dB, which is the limit of the simulation's precision. The CMRR row is therefore set
+above) printed 185.5 dB, which is the limit of the simulation's precision. The CMRR row is therefore set
 by mismatch. Its worst sample, 56.5 dB in gain 2, moves the offset by 1.8 mV over the 1.2 V sweep. The sinks-only run gives 0.39 mV sigma of that change, so much of the CM dependence comes from the
 sinks and the shift resistors, whose currents rise with the source CM.
 
@@ -358,7 +358,7 @@ above); device area is the sum of W x L of every MOS, rppd and MIM device in the
 | haarfa_input, adapter and pair | 528.1 x 462.7 um | 244,330 um2 | 30,000 um2 |
 | haarfa_fold, folded cascode | 155.6 x 302.9 um | 47,145 um2 | 12,260 um2 |
 | haarfa_out, one output stage (two placed) | 104.2 x 124.8 um | 13,003 um2 | 4,066 um2 |
-| haarfa_cmfb, output CM loop | 122.7 x 169.7 um | 20,814 um2 | 2,400 um2 |
+| haarfa_cmfb, output CM loop | 122.7 x 172.3 um | 21,130 um2 | 2,400 um2 |
 | haarfa_bias, bias and decoding | 177.5 x 88.3 um | 15,682 um2 | 610 um2 |
 | haarfa, the whole amplifier | 1236.2 x 517.7 um | 0.640 mm2 | 58,700 um2 |
 
