@@ -74,6 +74,7 @@ class Row:
         self.top = 0.0
         self.bottom = 0.0
         self.pins = {"up": [], "down": []}
+        self.last = None  # the last transistor's left and right edges, finger top and drain strips
 
     def pin(self, direction, net, x, y, layer):
         self.pins[direction].append((net, snap(x), snap(y), layer))
@@ -115,6 +116,7 @@ class Row:
         self.pin("up", drain, drains[-1], mid, "m2")
 
         right = x0 + ng * pitch + 0.38
+        self.last = (x0, right, top, drains)
         self.x = right + GAP
         self.top = max(self.top, top + 0.62)
 

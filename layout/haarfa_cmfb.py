@@ -52,10 +52,9 @@ def build(path):
         for name in PAIR_ROW:
             drain, gate = PAIR_NETS[name]
             r.mos("n", PAIR["w"], PAIR["l"], PAIR["ng"], drain, gate, "CT")
-        x0 = r.x + 1.0
         small_row(DIODE[:1])(r)
-        _, _, w, l, _, _, _, _ = DIODE[0]
-        r.tap("n", x0, x0 + l + 0.76, r.y + w + 1.2, "VSS", x0 + 1.0)
+        left, right, top, _ = r.last
+        r.tap("n", left, right, top + 1.2, "VSS", left + 1.0)
         small_row(DIODE[1:])(r)
 
     # second and fourth segments turned over, so that each inner node stays in one channel
@@ -68,11 +67,9 @@ def build(path):
     # the switch's 20 um finger reaches past 20 um from the tie strip below, so it gets one above as well;
     # its pin sits on the switch's own VDD drain stub
     def load_row(r):
-        x0 = r.x + 1.0
         small_row(SWITCH)(r)
-        _, _, w, l, _, _, _, _ = SWITCH[0]
-        drain_x = x0 + (l + 0.38 if l >= 0.3 else 0.51) + 0.15
-        r.tap("p", x0 - 0.5, x0 + 1.5, r.y + w + 1.2, "VDD", drain_x)
+        left, _, top, drains = r.last
+        r.tap("p", left - 0.5, left + 1.5, top + 1.2, "VDD", drains[0])
         for name in LOAD_ROW:
             drain, gate = LOAD_NETS[name]
             r.mos("p", LOAD["w"], LOAD["l"], LOAD["ng"], drain, gate, "VDD")
